@@ -6,7 +6,7 @@ RUN ?= the last `signoff run signoff/bilowa.toml`
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: wake test pytest signoff sizing results clean
+.PHONY: wake test pytest signoff sizing results plots clean
 
 # Run the wake bench at typical and print its figures
 wake:
@@ -33,6 +33,10 @@ sizing:
 # Rewrite the README results table from the last sign-off run
 results:
 	$(PYTHON) doc/results_table.py build/signoff/bilowa/spec/values.csv "$(RUN)"
+
+# Redraw the README plot from fresh ac runs
+plots:
+	$(PYTHON) doc/plot_gain.py
 
 clean:
 	rm -rf build

@@ -21,6 +21,7 @@ ac dec 40 10 100meg
 
 * gain from det to sl
 let gain = db(v(xdut.sl)/v(xdut.det))
+wrdata ac_gain.txt gain
 meas ac gain_db find gain at=10e3
 meas ac peak_db max gain
 let rel = gain - peak_db + 3

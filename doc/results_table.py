@@ -76,10 +76,11 @@ def main():
             status = status if meets(value, row) else "unmet"
             cells.append(f"{value:.4g}{mark}")
         if not any(cells):
-            status = "not run"
+            status = "not run, no bench yet"
         if row.get("stretch"):
             status += ", stretch"
-        lines.append(f"| {row['name']} ({unit}) | {limit} | " + " | ".join(cells) + f" | {status} |")
+        title = f"{row['name']} ({unit})" if unit else row["name"]
+        lines.append(f"| {title} | {limit} | " + " | ".join(cells) + f" | {status} |")
     lines += ["", END]
 
     # Replace the block in the README

@@ -14,9 +14,36 @@ Bilowa is a 2.4 GHz on-off-keyed wake-up receiver front end for the always-on do
 Each row is judged by `signoff` at the three corners: typ (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, worst-case passives) and fast (ff, 1.32 V, 70 C, best-case passives). Rows with a temperature list or mismatch samples are judged at every listed temperature and sample. Unmet rows are marked, and each stands in `signoff/pending` with its reason.
 
 <!-- results: written by doc/results_table.py -->
+
+Figures from the clean-clone CI run of `signoff run signoff/bilowa.toml` on 2026-12-22 (commit 63c4243). Every figure comes from the schematic netlists, none yet from an extracted layout.
+A corner's figure is its worst value over temperature and mismatch samples.
+
+| Row | Limit | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| power (uW) | at most 12 | 9.389 |  |  | met |
+| power_stretch (uW) | at most 6 | 9.389 (unmet) |  |  | unmet, stretch |
+| gain (dB) | at least 66 | 70.89 | 76.73 | 66.33 | met |
+| band_low (kHz) | at most 3 | 1.035 | 1.116 | 0.7612 | met |
+| band_high (kHz) | at least 120 | 215.2 | 170.9 | 248.6 | met |
+| sensitivity (dBm) | at most -45 | -53.36 | -54.31 | -52.2 | met |
+| sensitivity_stretch (dBm) | at most -52 | -53.36 | -54.31 | -52.2 | met, stretch |
+| s11 (dB) | at most -8 | -35.48 | -22.3 | -34.36 | met |
+| slicer_offset (mV) | at most 40 |  | 30.84 |  | met |
+| wake_high | at least 0.9 | 1 | 1 | 0.9998 | met |
+| wake_low | at most 0.1 | 1.154e-06 | 1 (unmet) | 9.271e-06 | unmet |
+| pattern | at least 0.9 | 1 |  |  | met |
+| servo_stability (deg) | at least 45 | 89.87 | 89.8 | 89.71 | met |
+| startup (ms) | at most 50 | 20.8 | 35.84 | 12.16 | met |
+| model_gain (dB) | at most 1.5 |  |  |  | not run, no bench yet |
+| gain_mismatch (dB) | at least 66 |  | 72.74 |  | met |
+
 <!-- end of results -->
 
-The raw wake bit is not quiet at rest. The rms noise at sl is several times the 24 mV rest offset X (the sens bench prints both), so the bit toggles on noise without a carrier. This cannot be fixed within the locked rows and 12 uW, and the wake-pattern correlator that follows is meant to reject such false wakes.
+![Chain gain at the three corners](doc/chain_gain.png)
+
+The plot is drawn by `make plots` (doc/plot_gain.py) from the ac bench at each corner on the schematic netlists. The dotted lines mark the 66 dB gain row and the 3 kHz and 120 kHz band rows.
+
+The raw wake bit is not quiet at rest. At typ the rms noise at sl is 230 mV against a rest offset X of 21 mV (sens bench in the same CI run, an estimate from .noise), so the bit toggles on noise without a carrier. This cannot be fixed within the locked rows and 12 uW, and the wake-pattern correlator that follows is meant to reject such false wakes.
 
 ## Getting started
 
@@ -75,7 +102,7 @@ Each bench in `benches/` is a plain ngspice deck that instantiates the receiver 
 | loop | voltage injection at each servo's output | servo_stability |
 | startup | 60 ms transient from a 100 us supply ramp | startup |
 
-The sensitivity is an estimate from .noise, because ngspice devices are silent in transient. It is 6.2 times the rms noise at sl from 100 Hz to 1 MHz, referred back by the 10 kHz chain gain and divided by the detector responsivity from the tone.
+The sensitivity is an estimate from .noise, because ngspice devices are silent in transient. At typ the bench finds 66 uV rms referred to det and a responsivity of 88 kV/W (clean-clone CI run, schematic). It is 6.2 times the rms noise at sl from 100 Hz to 1 MHz, referred back by the 10 kHz chain gain and divided by the detector responsivity from the tone.
 
 ## Sign-off status
 
