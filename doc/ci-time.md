@@ -1,6 +1,6 @@
 # CI time
 
-A clean clone of commit 63c4243 was run as CI runs it (`CI=true bash .ci/run`, empty HOME, the shared folder beside the clone) on the 8-core development machine. It ended `SIGNOFF OPEN` with exit code 0.
+A clean clone of commit 63c4243 was run as CI runs it (`CI=true bash .ci/run`, empty HOME, the shared folder beside the clone) on the 8-core development machine. It ended `SIGNOFF OPEN` with exit code 0. The same run on commit cc04f8c, which adds only the gain data file of the ac bench and documents, took 1,703 s and ended the same way.
 
 | Part | Wall time |
 |---|---|
