@@ -23,15 +23,15 @@ XMth vth vth vss vss sg13_lv_nmos w=1.8u l=10u
 XMn2 vbd ibias vss vss sg13_lv_nmos w=14u l=10u ng=14
 XMp2 vbd vbd vdd vdd sg13_lv_pmos w=5u l=1u
 
-* servo tail reference, 25 nA in ten fingers
+* servo tail reference, 35 nA in ten fingers
 XMn3 vbt ibias vss vss sg13_lv_nmos w=1u l=10u
 XMp5 vbt vbt vdd vdd sg13_lv_pmos w=10u l=10u ng=10
 
-* clamp gate, ten clamp fingers on three vbt fingers (10 nA), standing on vref
+* clamp gate, ten clamp fingers on three vbt fingers (11 nA), standing on vref
 XMp7 vcl vbt vdd vdd sg13_lv_pmos w=3u l=10u ng=3
 XMcl vcl vcl vref vss sg13_lv_nmos w=10u l=4u ng=10
 
-* slicer reference, 50 nA
+* slicer reference, 70 nA, where the slicer was sized for 50 nA a unit
 XMn4 vbc ibias vss vss sg13_lv_nmos w=2u l=10u ng=2
 XMp6 vbc vbc vdd vdd sg13_lv_pmos w=1u l=8u
 

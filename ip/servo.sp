@@ -2,7 +2,7 @@
 
 .subckt servo inp inn vs vbt vdd vss
 
-* tail, 1/33 of the 25 nA vbt reference
+* tail, 1/33 of the 35 nA vbt reference
 XMt tail vbt vdd vdd sg13_lv_pmos w=0.3u l=10u
 
 * input pair, two halves a side, placed ABBA
