@@ -5,15 +5,26 @@ SIGNOFF ?= signoff
 RUN ?= the last `signoff run signoff/bilowa.toml`
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: wake test pytest signoff sizing results plots clean
+.PHONY: wake test pytest signoff layout sizing results plots clean
 
 # Run the wake bench at typical and print its figures
 wake:
 	$(SIGNOFF) sim signoff/bilowa.toml wake --corner typ
 
 # Run the unit tests, then sign-off on every configuration
-test: pytest signoff
+test: pytest layout signoff
+
+# Draw every cell of layout/ into build/layout
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@echo "make: magic layout/$*.tcl"
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "make: layout/$*.tcl wrote no $@"; exit 1; }
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -15,7 +15,9 @@ Rb vdd ibias 100meg
 
 .control
 save xdut.sl xdut.vth vdd
-tran 10u 60m 0 5u
+
+* Hold the step to 1 us, because with 5 us the slicer's first edge at the end of settling lost convergence.
+tran 10u 60m 0 1u
 
 * last entry into the 40 mV window around the threshold
 let err = abs(v(xdut.sl) - v(xdut.vth))

@@ -20,7 +20,7 @@ Bsrc src 0 v = v(env)*sin(2*3.14159265358979*2.4e9*time)
 Rs src rfin 50
 
 .control
-save wake vdd
+save wake vdd xdut.det xdut.a1 xdut.a2 xdut.sl
 tran 20p 10.5u 0 20p
 
 * wake at the end of the mark and of the space
@@ -36,6 +36,32 @@ let t_last = vecmax(high*time)
 let delay_us = (t_first - 0.525u)*1e6
 let recovery_us = (t_last - 5.525u)*1e6
 print delay_us recovery_us
+
+* chain extremes during the mark, in mV from rest
+meas tran det_rest avg v(xdut.det) from=0.3u to=0.5u
+meas tran a1_rest avg v(xdut.a1) from=0.3u to=0.5u
+meas tran a2_rest avg v(xdut.a2) from=0.3u to=0.5u
+meas tran sl_rest avg v(xdut.sl) from=0.3u to=0.5u
+meas tran a1_low min v(xdut.a1) from=0.5u to=5.55u
+meas tran a1_high max v(xdut.a1) from=0.5u to=5.55u
+meas tran a2_low min v(xdut.a2) from=0.5u to=5.55u
+meas tran a2_high max v(xdut.a2) from=0.5u to=5.55u
+meas tran sl_low min v(xdut.sl) from=0.5u to=5.55u
+meas tran sl_high max v(xdut.sl) from=0.5u to=5.55u
+let a1_down_mv = (a1_rest - a1_low)*1e3
+let a1_up_mv = (a1_high - a1_rest)*1e3
+let a2_down_mv = (a2_rest - a2_low)*1e3
+let a2_up_mv = (a2_high - a2_rest)*1e3
+let sl_down_mv = (sl_rest - sl_low)*1e3
+let sl_up_mv = (sl_high - sl_rest)*1e3
+print a1_down_mv a1_up_mv a2_down_mv a2_up_mv sl_down_mv sl_up_mv
+
+* detector tail 3 us after the mark
+meas tran det_mark avg v(xdut.det) from=5u to=5.5u
+meas tran det_late avg v(xdut.det) from=8.45u to=8.6u
+let det_step_mv = (det_mark - det_rest)*1e3
+let det_tail_uv = (det_late - det_rest)*1e6
+print det_step_mv det_tail_uv
 .endc
 
 .end

@@ -8,16 +8,16 @@ Xpad rfin bondpad
 Cpad rfin vss 60f
 
 * shunt coil at the pad, R for Q = 15 at 2.4 GHz
-* 5.0 nH cancels the pad and the capacitive rest of the series arm, which lifts its real part to 50 ohm
-Lsh rfin sh1 5.0n
-Rsh sh1 sh2 5.03
+* 11.1 nH cancels the pad and the capacitive rest of the series arm, which lifts its real part to 50 ohm
+Lsh rfin sh1 11.1n
+Rsh sh1 sh2 11.16
 * 5 pF DC block keeps the shunt coil off the 10 kHz test path. At +-10 % it moves the branch by 1.3 ohm only.
 XCsh sh2 vss cap_cmim w=57.7u l=57.7u
 
 * series coil, R for Q = 15 at 2.4 GHz
-* 29.5 nH is just short of resonating the 140 fF detector input, and the coil carries baseband to the gate
-Lser rfin ser1 29.5n
-Rser ser1 rf 29.66
+* 34.3 nH is just short of resonating the 105 fF detector input, and the coil carries baseband to the gate
+Lser rfin ser1 34.3n
+Rser ser1 rf 34.48
 
 * estimated wire load on rf
 Cw_rf rf vss 20f

@@ -43,8 +43,8 @@ DECK = """detector input admittance
 .temp {temp}
 .include {detector}
 Xd rf det vbd vdd vss detector
-XMb vbd vbd vdd vdd sg13_lv_pmos w=5u l=1u
-Ib vbd vss 0.5u
+XMb vbd vbd vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+Ib vbd vss 1u
 Rb vbd vss 100meg
 Vdd vdd vss {{vdd}}
 Vss vss 0 0
