@@ -8,7 +8,7 @@ RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: wake test pytest signoff layout sizing results plots clean
+.PHONY: wake test pytest signoff layout crossings sizing results plots clean
 
 # Run the wake bench at typical and print its figures
 wake:
@@ -19,6 +19,9 @@ test: pytest layout signoff
 
 # Draw every cell of layout/ into build/layout
 layout: $(DRAWN:%=build/layout/%.gds)
+
+# The core places the drawn leaf cells.
+build/layout/core.gds: build/layout/detector.gds build/layout/gain_stage.gds build/layout/servo.gds
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
@@ -33,6 +36,26 @@ signoff:
 	@set -e; for config in $(RUNS); do \
 	  echo "make: signoff run $$config"; \
 	  $(SIGNOFF) run $$config; \
+	done
+
+# Run the short benches once at the range crossings, outside CI
+CROSS_CORNERS := slow_hot fast_low slow_fastpass fast_slowpass
+CROSS_BENCHES := ac s11 offset loop power
+
+crossings: layout
+	@mkdir -p build/crossings
+	sed 's/6.325m/63.25m/; s/6.32 mV/63.2 mV/; s/-40 dBm/-20 dBm/' benches/wake.sp >build/crossings/wake_strong.sp
+	@set -e; for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
+	  echo "make: crossings $$bench at $$corner"; \
+	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 >build/crossings/$$bench.$$corner.txt 2>&1; \
+	  grep "^$$bench \|^row" build/crossings/$$bench.$$corner.txt; \
+	  ! grep -q "not measured" build/crossings/$$bench.$$corner.txt; \
+	done; done
+	@for run in "startup slow_hot" "wake_strong typ"; do set -- $$run; \
+	  echo "make: crossings $$1 at $$2"; \
+	  $(SIGNOFF) sim crossings/crossings.toml $$1 --corner $$2 --samples 0 >build/crossings/$$1.$$2.txt 2>&1; \
+	  grep "^$$1 \|^row" build/crossings/$$1.$$2.txt; \
+	  ! grep -q "not measured" build/crossings/$$1.$$2.txt || exit 1; \
 	done
 
 # Print the sizes that the netlists carry

@@ -1,6 +1,5 @@
 Bilowa chain gain and passband
 
-.include ip/amp.sp
 .include ip/bilowa.sp
 
 * device under test

@@ -1,6 +1,5 @@
 Bilowa offset servo loop gain, one probe a loop
 
-.include ip/amp.sp
 
 * receiver as in bilowa, with each servo loop broken at its vs by a probe
 Xmatch rfin rf vss match

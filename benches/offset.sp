@@ -1,6 +1,5 @@
 Bilowa slicer rest offset and servo headroom
 
-.include ip/amp.sp
 .include ip/bilowa.sp
 
 * device under test, antenna port terminated
@@ -22,12 +21,12 @@ print slicer_offset_mv
 
 * servo outputs and their distance to the OTA output limits
 * The limits are taken 4 UT at 70 C (118 mV) inside vss and inside the tail node.
-let vs1_mv = v(xdut.xamp1.vs)*1e3
-let vs2_mv = v(xdut.xamp2.vs)*1e3
-let vs3_mv = v(xdut.xamp3.vs)*1e3
-let margin1_mv = min(vs1_mv - 118, (v(xdut.xamp1.xservo.tail) - v(xdut.xamp1.vs))*1e3 - 118)
-let margin2_mv = min(vs2_mv - 118, (v(xdut.xamp2.xservo.tail) - v(xdut.xamp2.vs))*1e3 - 118)
-let margin3_mv = min(vs3_mv - 118, (v(xdut.xamp3.xservo.tail) - v(xdut.xamp3.vs))*1e3 - 118)
+let vs1_mv = v(xdut.xcore.vs1)*1e3
+let vs2_mv = v(xdut.xcore.vs2)*1e3
+let vs3_mv = v(xdut.xcore.vs3)*1e3
+let margin1_mv = min(vs1_mv - 118, (v(xdut.xcore.xservo1.tail) - v(xdut.xcore.vs1))*1e3 - 118)
+let margin2_mv = min(vs2_mv - 118, (v(xdut.xcore.xservo2.tail) - v(xdut.xcore.vs2))*1e3 - 118)
+let margin3_mv = min(vs3_mv - 118, (v(xdut.xcore.xservo3.tail) - v(xdut.xcore.vs3))*1e3 - 118)
 print vs1_mv vs2_mv vs3_mv margin1_mv margin2_mv margin3_mv
 
 * chain rest levels

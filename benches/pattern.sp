@@ -1,6 +1,5 @@
 Bilowa Manchester 1 then 0 at 100 kbps and -45 dBm
 
-.include ip/amp.sp
 .include ip/bilowa.sp
 
 * device under test

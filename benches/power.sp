@@ -1,6 +1,5 @@
 Bilowa idle supply power
 
-.include ip/amp.sp
 .include ip/bilowa.sp
 
 * device under test, antenna port terminated

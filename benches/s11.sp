@@ -1,6 +1,5 @@
 Bilowa input reflection at 2.4 GHz
 
-.include ip/amp.sp
 .include ip/bilowa.sp
 
 * device under test
@@ -23,7 +22,7 @@ ac lin 201 2.2G 2.6G
 let s11 = 2*v(rfin)/v(src) - 1
 let s11mag = abs(s11)
 let s11db = 20*log10(s11mag)
-let gain = abs(v(xdut.xdet.g))/abs(v(rfin))
+let gain = abs(v(xdut.rf))/abs(v(rfin))
 meas ac s11_db find s11db at=2.4e9
 meas ac match_gain find gain at=2.4e9
 

@@ -1,6 +1,5 @@
 Bilowa sensitivity from noise and responsivity
 
-.include ip/amp.sp
 .include ip/bilowa.sp
 
 * device under test

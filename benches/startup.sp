@@ -1,6 +1,5 @@
 Bilowa power-up settling
 
-.include ip/amp.sp
 .include ip/bilowa.sp
 
 * device under test, antenna port terminated

@@ -1,6 +1,5 @@
 Bilowa wake bit on one 100 kbps mark and space at -40 dBm
 
-.include ip/amp.sp
 .include ip/bilowa.sp
 
 * device under test

@@ -2,13 +2,15 @@
 
 .subckt detector rf det vbd vdd vss
 
-* carrier coupling
-XCc rf g cap_cmim w=80u l=80u
+* carrier coupling, 5 pF with its bottom plate on rf
+* The bottom plate's 30 fF to the substrate then loads the match side, and the match is tuned on it.
+XCc g rf cap_cmim w=57.7u l=57.7u
 
 * gate bias from the tree, 20 kohm of rhigh
 * A mark moves the gate's mean by about 0.5 mV through the gate's nonlinear capacitance, and
 * the bias path bleeds that charge off during the mark. The same step comes back negative when
-* the mark ends and must die within the space, so Cc (20 k + 1/gm of the vbd diode) is near 0.5 us.
+* the mark ends and must die within the space, so Cc times 20 kohm and the vbd diode's 35 kohm
+* is kept near 0.3 us.
 XRb vbd g vss rhigh w=0.5u l=6.8u
 
 * square-law PMOS, four fingers of the vbd reference diode, twice its current

@@ -8,16 +8,16 @@ Xpad rfin bondpad
 Cpad rfin vss 60f
 
 * shunt coil at the pad, R for Q = 15 at 2.4 GHz
-* 11.1 nH cancels the pad and the capacitive rest of the series arm, which lifts its real part to 50 ohm
-Lsh rfin sh1 11.1n
-Rsh sh1 sh2 11.16
+* 4.8 nH cancels the pad and the capacitive rest of the series arm, which lifts its real part to 50 ohm
+Lsh rfin sh1 4.8n
+Rsh sh1 sh2 4.83
 * 5 pF DC block keeps the shunt coil off the 10 kHz test path. At +-10 % it moves the branch by 1.3 ohm only.
 XCsh sh2 vss cap_cmim w=57.7u l=57.7u
 
 * series coil, R for Q = 15 at 2.4 GHz
-* 34.3 nH is just short of resonating the 105 fF detector input, and the coil carries baseband to the gate
-Lser rfin ser1 34.3n
-Rser ser1 rf 34.48
+* 23.9 nH is just short of resonating the 152 fF input of the extracted core, and the coil carries baseband to the gate
+Lser rfin ser1 23.9n
+Rser ser1 rf 24.03
 
 * estimated wire load on rf
 Cw_rf rf vss 20f

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Bilowa input match sizing
 
+import argparse
 import os
 import re
 import shutil
@@ -35,6 +36,11 @@ CORNERS = [
     ("fast", "ff", "bcs", 0.9, 1.32, 70),
 ]
 
+# The core's other bias lines only set the chain's operating point, which the RF input does not see.
+DETECTOR = ("Xd rf det vbd vdd vss detector", "g")
+CORE = ("Xd rf det a1 a2 sl vbd vref vbl vblf vbt vcl vdd vss core\n"
+        "Vref vref vss 0.3\nVbl vdd vbl 0.45\nVblf vdd vblf 0.45\nVbt vdd vbt 0.45\nVcl vcl vss 0.7", "xdet_g")
+
 DECK = """detector input admittance
 .lib {models}/cornerMOSlv.lib mos_{mos}
 .lib {models}/cornerRES.lib res_typ
@@ -42,7 +48,7 @@ DECK = """detector input admittance
 .param vdd={vdd}
 .temp {temp}
 .include {detector}
-Xd rf det vbd vdd vss detector
+{instance}
 XMb vbd vbd vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 Ib vbd vss 1u
 Rb vbd vss 100meg
@@ -52,16 +58,17 @@ Vt rf 0 dc 0 ac 1
 .control
 ac lin 1 {freq} {freq}
 let y = -i(vt)
-let t = v(xd.g)
+let t = v(xd.{gate})
 print real(y) imag(y) real(t) imag(t)
 .endc
 .end
 """
 
 
-def detector_admittance(workdir, mos, cap, vdd, temp):
+def detector_admittance(workdir, netlist, mos, cap, vdd, temp):
+    instance, gate = CORE if netlist.name.startswith("core") else DETECTOR
     deck = DECK.format(models=MODELS, mos=mos, cap=cap, vdd=vdd, temp=temp,
-                       detector=ROOT / "ip/detector.sp", freq=FREQ)
+                       detector=netlist, instance=instance, gate=gate, freq=FREQ)
     path = workdir / f"yin_{mos}_{cap}.sp"
     path.write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
@@ -100,6 +107,15 @@ def db(x):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Size the lumped match on the detector input")
+    parser.add_argument("--detector", default=str(ROOT / "ip/detector.sp"),
+                        help="detector or core netlist, for example build/extracted/core.spice from signoff extract")
+    args = parser.parse_args()
+    netlist = Path(args.detector).resolve()
+    if not netlist.is_file():
+        sys.exit(f"no detector netlist at {netlist}")
+    print(f"detector netlist: {netlist}")
+
     # extract the detector input at each corner
     workdir = Path(tempfile.mkdtemp(prefix="match_"))
     init = (NGSPICE / ".spiceinit").read_text() + "\nset num_threads=1\n"
@@ -108,7 +124,7 @@ def main():
     coupling = {}
     for name, mos, cap, scale, vdd, temp in CORNERS:
         print(f"extracting detector input, {name} ({mos}, cap {cap}, {vdd} V, {temp} C)", flush=True)
-        y, gate = detector_admittance(workdir, mos, cap, vdd, temp)
+        y, gate = detector_admittance(workdir, netlist, mos, cap, vdd, temp)
         admittance[name] = y
         coupling[name] = gate
         print(f"  G = {y.real * 1e6:.1f} uS (Rp = {1 / y.real:.0f} ohm), "
