@@ -20,13 +20,14 @@ let slicer_offset_mv = (v(xdut.sl) - v(xdut.vth))*1e3
 print slicer_offset_mv
 
 * servo outputs and their distance to the OTA output limits
-* The limits are taken 4 UT at 70 C (118 mV) inside vss and inside the tail node.
+* The limits are taken 4 UT at 70 C (118 mV) inside vss and inside the tail node. The tail
+* nodes carry the extracted core's flat names.
 let vs1_mv = v(xdut.xcore.vs1)*1e3
 let vs2_mv = v(xdut.xcore.vs2)*1e3
 let vs3_mv = v(xdut.xcore.vs3)*1e3
-let margin1_mv = min(vs1_mv - 118, (v(xdut.xcore.xservo1.tail) - v(xdut.xcore.vs1))*1e3 - 118)
-let margin2_mv = min(vs2_mv - 118, (v(xdut.xcore.xservo2.tail) - v(xdut.xcore.vs2))*1e3 - 118)
-let margin3_mv = min(vs3_mv - 118, (v(xdut.xcore.xservo3.tail) - v(xdut.xcore.vs3))*1e3 - 118)
+let margin1_mv = min(vs1_mv - 118, (v(xdut.xcore.xservo1_tail) - v(xdut.xcore.vs1))*1e3 - 118)
+let margin2_mv = min(vs2_mv - 118, (v(xdut.xcore.xservo2_tail) - v(xdut.xcore.vs2))*1e3 - 118)
+let margin3_mv = min(vs3_mv - 118, (v(xdut.xcore.xservo3_tail) - v(xdut.xcore.vs3))*1e3 - 118)
 print vs1_mv vs2_mv vs3_mv margin1_mv margin2_mv margin3_mv
 
 * chain rest levels

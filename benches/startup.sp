@@ -15,7 +15,9 @@ Rb vdd ibias 100meg
 .control
 save xdut.sl xdut.vth vdd
 
-* Hold the step to 1 us, because with 5 us the slicer's first edge at the end of settling lost convergence.
+* Hold the step to 1 us and tighten the truncation error, because the slicer's first edge at
+* the end of settling kicks the match's coils and stopped the run with 'timestep too small'.
+option trtol=1
 tran 10u 60m 0 1u
 
 * last entry into the 40 mV window around the threshold

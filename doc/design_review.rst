@@ -2,8 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work, and a second reading of the plan and the
-specification added three cases. Each finding below is kept with the run or test that
-covers it. The runs named are rows of ``signoff run signoff/bilowa.toml`` unless stated.
+specification added three cases (C1 to C3). The first circuit was then read as netlists
+with one saved wake waveform (V1 to V7), and the plan for the drawn core and the model
+once more (P1 to P5). Each finding below is kept with the run or test that covers it. The
+runs named are rows of ``signoff run signoff/bilowa.toml`` unless stated, and they
+simulate the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -28,10 +31,8 @@ covers it. The runs named are rows of ``signoff run signoff/bilowa.toml`` unless
      - serious
      - A follower clamp M5 on every stage output (gate vcl, one replica gate above
        vref) limits the fall, and the stage pole sits near 600 kHz with its real load.
-       The clamp is kept weak because its rest current costs gain (0.65 dB a stage at
-       1 nA). The detector gate bias was cut from 20 Mohm to 100 kohm, because the
-       carrier pumps DC into the gate, which shifted it by 0.1 mV after
-       each mark, which held sl below vth for the whole space.
+       The clamp is kept weak because its rest current costs gain. The later repairs
+       are V1, V2 and V4.
      - wake rows at every corner, which also print recovery_us
    * - R3
      - Noise at sl is several times X, so the raw wake bit toggles at rest.
@@ -43,16 +44,18 @@ covers it. The runs named are rows of ``signoff run signoff/bilowa.toml`` unless
    * - R4
      - S11 misses -8 dB at the cap_cmim corners when cap_cmim sets the resonance.
      - serious
-     - The resonance is set by the coils and the detector gate. cap_cmim appears only as
-       a 5 pF DC block on the shunt coil, so the cap corners barely move S11. The pad
-       carries a 60 fF estimate.
+     - The resonance is set by the coils and the detector input. cap_cmim appears only
+       as a 5 pF DC block on the shunt coil and as the 5 pF coupling cap, whose bottom
+       plate faces rf, so the cap corners barely move S11. The pad carries a 60 fF
+       estimate, and the coils are tuned on the extracted core (sizing/match.py).
      - s11 row at every corner
    * - R5
      - A wide Cint / I_tail window puts the lower band edge above 3 kHz, and mismatch
        moves f_hp further.
      - serious
-     - Cint is 30 pF on a 1 nA tail (30 pF/nA), which puts f_hp near 0.5 kHz.
-     - band_low row at every corner and over the gain_mismatch samples
+     - Cint is 45 pF on a 7 nA tail, and M4's 300 kohm degeneration divides the loop
+       gain by about four (P3), which puts the lower edge near 1.1 to 1.6 kHz.
+     - band_low row at every corner, band_low_mismatch over the samples
    * - R6
      - The CI run passes 30 minutes.
      - moderate
@@ -62,19 +65,108 @@ covers it. The runs named are rows of ``signoff run signoff/bilowa.toml`` unless
      - At 10 kbps three highpasses turn a 100 us space after a long run of marks into a
        mark once f_hp passes about 1.1 kHz.
      - serious
-     - f_hp is near 0.5 kHz at typical and slow. The 10 kbps bench with 100 us runs is
-       not built yet, so the case is still open.
+     - The 10 kbps run with 100 us runs is planned on the model and not built yet, so
+       the case is still open. The lower edge now sits at 1.1 to 1.6 kHz, higher than
+       in the first circuit, which makes this case more pressing.
      - pending row low_rate_bench
    * - C2
      - A mismatch sample can saturate stage 1 while the last servo recentres sl, so the
        offset row passes on a deaf receiver.
      - serious
      - The project adds the row gain_mismatch: the 10 kHz chain gain over the same 30
-       seeds at the slow corner, 0 and 70 C.
+       seeds at the slow and fast corners, 0 and 70 C.
      - gain_mismatch row
    * - C3
      - No assembled core is drawn, so rows required after extraction are judged on
        schematics, and 40 fF of unextracted wiring at rf would detune the match.
      - serious
-     - Not built yet. Every figure is marked as a schematic figure.
-     - pending rows drawn_core and layout_fault
+     - The core (detector and three amplifiers) is drawn and extracted, and every bench
+       simulates it. The coils are tuned on its extraction.
+     - signoff/core.toml (DRC, LVS, core_gain), s11 row on the extracted core
+   * - V1
+     - At slow a -40 dBm mark drives a2 from 335 mV to 812 mV (M3 in strong inversion)
+       and sl to 15 mV, and stage 3 cannot leave saturation until a2 is back.
+     - serious
+     - M3 is a stack of seven unit fingers, M1 and M3 are 4 um long, so the stage pole
+       rose and the recovery shortened. Falling outputs are held by the one-finger
+       clamp near 3 nUT (a1 falls 101 mV at slow). Rising outputs and sl still swing
+       about 300 mV (a2 up 308 mV, sl down 291 mV at slow), which is more than
+       3 nUT. A PMOS upper clamp was tried and cannot be biased, because vref sits
+       below one PMOS threshold. The recovery meets its budget regardless (V4).
+     - wake bench at every corner, which prints a1, a2 and sl extremes
+   * - V2
+     - det is still 40 uV high 3.5 us after the mark, which is 0.6 mV at a1.
+     - serious
+     - The gate's mean moves about 0.5 mV during a mark through the gate's nonlinear
+       capacitance. The bias path now returns that charge in about 0.3 us: Cc is 5 pF,
+       Rb 20 kohm, the vbd diode runs at 1 uA, and vbd carries no cap. det is 2.1 uV
+       high 3 us after the mark at slow.
+     - wake bench (det_tail_uv) at every corner
+   * - V3
+     - The chain gain spreads from 66.3 dB (fast) to 76.7 dB (slow), and gain_mismatch
+       never visits fast.
+     - serious
+     - The load is a ratio of like fingers. The servo tail is 7 nA with a four-high
+       mirror, so the fast-corner servo offset fell from 3.8 mV to 0.9 mV. The
+       injection is scaled in transconductance (P3). The gain is 69.4 dB at fast and
+       75.1 dB at slow (spread 5.8 dB), and 67.8 dB at the worst fast sample, which is
+       above the row but below the 68 dB aim.
+     - gain row, gain_mismatch at slow and fast, 0 and 70 C
+   * - V4
+     - A 5 us mark gives a wake pulse of 8.7 to 10 us.
+     - serious
+     - The repairs of V1 to V3 bring recovery_us to 2.3 us at slow. The -20 dBm case
+       runs among the crossings.
+     - wake bench (recovery_us) at every corner, make crossings (wake_strong)
+   * - V5
+     - Noise at det is three times its budget, and bias lines carry most of it.
+     - moderate
+     - Stage 1's source bias now has its own RC. The 10 Mohm and 5 pF filters have a
+       3.2 kHz corner, so they break loops but remove little in-band noise. The vbd
+       line still leads through the host input diode (design notes). The sensitivity
+       estimate meets its row with about 7 dB to spare.
+     - sens bench, per-device summary in the design notes
+   * - V6
+     - The slicer's 30 um mirror and 40 um starve device lie past the 10 um model range.
+     - moderate
+     - Both are stacks of 10 um devices, and the tail has three 70 nA units, the
+       current that vbc carries.
+     - offset and wake rows, startup bench
+   * - V7
+     - CI grows past its aim once cells are extracted.
+     - moderate
+     - The carrier benches are timed in doc/ci-time.md. A coarser time step does not
+       help, because the step is set by the carrier's truncation error.
+     - doc/ci-time.md
+   * - P1
+     - A fault patched into a drawn cell's netlist changes nothing that is simulated.
+     - serious
+     - The servo swap patches both ip/servo.sp and layout/servo.tcl, with
+       ``build = "make layout"``. The layout fault removes a via in the servo mirror.
+     - faults check of signoff/bilowa.toml (gain row) and signoff/servo.toml (lvs)
+   * - P2
+     - Leaf extraction alone leaves rf and the chain wiring as estimates.
+     - serious
+     - The core cell places and wires the drawn cells and brings rf to its edge (1.2 fF
+       of rf wiring). Cc's bottom plate faces rf, and the coils are tuned on the
+       extracted core.
+     - signoff/core.toml, s11 row
+   * - P3
+     - Scaling the injection by current range takes away the servo's correction range.
+     - serious
+     - M4 carries 300 kohm of rhigh at its source, which cuts its transconductance
+       about four times while it still sinks up to about 0.7 Is over the OTA's range.
+     - offset bench (servo margins over 60 samples at slow)
+   * - P4
+     - Extracted fingers double the device count, and CI time with it.
+     - serious
+     - The extracted core holds 83 devices. The carrier benches are timed in
+       doc/ci-time.md.
+     - doc/ci-time.md
+   * - P5
+     - The lower band edge is never judged over mismatch, and the 10 kbps case only at
+       nominal.
+     - serious
+     - The project row band_low_mismatch holds f_low at 3 kHz or less over the samples
+       at slow and fast, 0 and 70 C. The 10 kbps run waits for the model.
+     - band_low_mismatch row, pending row low_rate_bench

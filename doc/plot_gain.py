@@ -39,7 +39,7 @@ def main():
     axis.set_ylim(0, 85)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("v(sl) / v(det) (dB)")
-    axis.set_title("Chain gain, schematic netlists (signoff sim, ac bench)", fontsize=10)
+    axis.set_title("Chain gain, extracted core (signoff sim, ac bench)", fontsize=10)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=8, loc="lower center")
     figure.tight_layout()

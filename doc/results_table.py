@@ -2,6 +2,7 @@
 """Bilowa README results table from a sign-off run."""
 
 import csv
+import json
 import math
 import sys
 import tomllib
@@ -10,7 +11,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BEGIN = "<!-- results: written by doc/results_table.py -->"
 END = "<!-- end of results -->"
+CELLS_BEGIN = "<!-- cells: written by doc/results_table.py -->"
+CELLS_END = "<!-- end of cells -->"
 CORNERS = ("typ", "slow", "fast")
+DRAWN = ("detector", "gain_stage", "servo", "core")
+
+# The loop bench places the drawn leaf cells, every other bench the drawn core.
+SOURCE = {"servo_stability": "extracted leaf cells"}
 
 
 def rows():
@@ -54,9 +61,10 @@ def main():
 
     # Write one line a row
     lines = [BEGIN, "",
-             f"Figures from {run}. Every figure comes from the schematic netlists, none yet from an extracted layout.",
+             f"Figures from {run}. Each bench simulates the extracted layout of the drawn cells, "
+             "and the match, the slicer and the bias tree, which are not drawn, from their schematics.",
              "A corner's figure is its worst value over temperature and mismatch samples.", "",
-             "| Row | Limit | typ | slow | fast | Status |", "|---|---|---|---|---|---|"]
+             "| Row | Limit | typ | slow | fast | Source | Status |", "|---|---|---|---|---|---|---|"]
     for row in rows():
         limit = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
         unit = row.get("unit", "")
@@ -80,18 +88,50 @@ def main():
         if row.get("stretch"):
             status += ", stretch"
         title = f"{row['name']} ({unit})" if unit else row["name"]
-        lines.append(f"| {title} | {limit} | " + " | ".join(cells) + f" | {status} |")
+        source = SOURCE.get(row["name"], "extracted core") if any(cells) else ""
+        lines.append(f"| {title} | {limit} | " + " | ".join(cells) + f" | {source} | {status} |")
     lines += ["", END]
 
-    # Replace the block in the README
+    # Replace the blocks in the README
     readme = ROOT / "README.md"
-    text = readme.read_text()
-    if BEGIN not in text or END not in text:
-        sys.exit("results: README.md has no results block")
-    head, rest = text.split(BEGIN, 1)
-    tail = rest.split(END, 1)[1]
-    readme.write_text(head + "\n".join(lines) + tail)
-    print(f"results: wrote {len(lines) - 9} rows into README.md")
+    text = replace_block(readme.read_text(), BEGIN, END, lines)
+    text = replace_block(text, CELLS_BEGIN, CELLS_END, cell_lines(source.parents[2], run))
+    readme.write_text(text)
+    print(f"results: wrote {len(lines) - 9} rows and {len(DRAWN)} drawn cells into README.md")
+
+
+def replace_block(text, begin, end, lines):
+    if begin not in text or end not in text:
+        sys.exit(f"results: README.md has no block {begin}")
+    head, rest = text.split(begin, 1)
+    return head + "\n".join(lines) + rest.split(end, 1)[1]
+
+
+def cell_lines(runs, run):
+    """One line for each drawn cell, from its own configuration's report."""
+    lines = [CELLS_BEGIN, "", f"Figures from {run}, one configuration of kind analog for each cell, "
+             "on its extracted layout.", "",
+             "| Cell | Area (um2) | Wiring (fF) | Row | Limit | typ | slow | fast | Verdict |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for cell in DRAWN:
+        path = runs / cell / "report.json"
+        if not path.is_file():
+            sys.exit(f"results: {path} is missing, run signoff on signoff/{cell}.toml first")
+        report = json.loads(path.read_text())
+        spec = tomllib.loads((ROOT / f"signoff/{cell}.toml").read_text())["spec"][0]
+        limit = f"at least {spec['min']:g}" if "min" in spec else f"at most {spec['max']:g}"
+        values = {}
+        table = runs / cell / "spec/values.csv"
+        with table.open() as handle:
+            for record in csv.DictReader(handle):
+                if record["row"] == spec["name"]:
+                    values[record["where"].split()[0]] = float(record["value"])
+        figures = report["figures"]
+        cells = [f"{values[corner]:.4g}" if corner in values else "" for corner in CORNERS]
+        lines.append(f"| {cell} | {figures[cell + '.area_um2']:.0f} | {figures[cell + '.wiring_fF']:.0f} | "
+                     f"{spec['name']} ({spec.get('unit', '')}) | {limit} | " + " | ".join(cells)
+                     + f" | {report['verdict']} |")
+    return lines + ["", CELLS_END]
 
 
 if __name__ == "__main__":

@@ -39,11 +39,16 @@ A corner's figure is its worst value over temperature and mismatch samples.
 
 <!-- end of results -->
 
+The drawn cells each have a configuration of their own with one row on the cell alone:
+
+<!-- cells: written by doc/results_table.py -->
+<!-- end of cells -->
+
 ![Chain gain at the three corners](doc/chain_gain.png)
 
-The plot is drawn by `make plots` (doc/plot_gain.py) from the ac bench at each corner on the schematic netlists. The dotted lines mark the 66 dB gain row and the 3 kHz and 120 kHz band rows.
+The plot is drawn by `make plots` (doc/plot_gain.py) from the ac bench at each corner on the extracted core. The dotted lines mark the 66 dB gain row and the 3 kHz and 120 kHz band rows.
 
-The raw wake bit is not quiet at rest. At typ the rms noise at sl is 230 mV against a rest offset X of 21 mV (sens bench in the same CI run, an estimate from .noise), so the bit toggles on noise without a carrier. This cannot be fixed within the locked rows and 12 uW, and the wake-pattern correlator that follows is meant to reject such false wakes.
+The raw wake bit is not quiet at rest. At typ the rms noise at sl is NOISE_SL mV against a rest offset X of X_TYP mV (sens bench in the same CI run, an estimate from .noise), so the bit toggles on noise without a carrier. This cannot be fixed within the locked rows and 12 uW, and the wake-pattern correlator that follows is meant to reject such false wakes.
 
 ## Getting started
 
@@ -59,7 +64,7 @@ Run the tests (pytest, then `signoff run` on every configuration in `signoff/`):
 make test
 ```
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 with numpy, scipy and pytest, and GNU make. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen and KLayout (with its Python module), Python 3.11 with numpy, scipy and pytest, and GNU make. `make layout` draws the cells into `build/layout/`, and `make test` does that first. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Ports
 
@@ -76,34 +81,67 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | Cell | File | Ports | Contents |
 |---|---|---|---|
 | match | ip/match.sp | rfin rf vss | series and shunt coils with Q 15 (off the core), pad estimate, 5 pF DC block |
-| detector | ip/detector.sp | rf det vbd vdd vss | 9.6 pF coupling cap, 100 kohm gate bias, PMOS detector at 2 uA, NMOS diode load, carrier filter |
-| gain_stage | ip/gain_stage.sp | in out vs vbl vcl vdd vss | M1 input, M2 source, M3 diode load (A0 near 24), M4 injection sink, M5 output clamp |
-| servo | ip/servo.sp | inp inn vs vbt vdd vss | PMOS-input OTA on a 1 nA tail, 30 pF Cint |
+| detector | ip/detector.sp | rf det vbd vdd vss | 5 pF coupling cap, 20 kohm gate bias, PMOS detector at 2 uA, NMOS diode load, carrier filter |
+| gain_stage | ip/gain_stage.sp | in out vs vbl vcl vdd vss | M1 input, M2 source, M3 load of seven unit fingers in series (A0 of 35), M4 injection sink on 300 kohm, M5 output clamp |
+| servo | ip/servo.sp | inp inn vs vbt vdd vss | PMOS-input OTA on a 7 nA tail, four-high mirror, 45 pF Cint |
+| core | ip/core.sp | rf det a1 a2 sl vbd vref vbl vblf vbt vcl vdd vss | the detector and three gain stages, each with its servo |
 | slicer | ip/slicer.sp | in th wake vbc vdd vss | PMOS-input comparator, second stage, starved inverters |
 | bias | ip/bias.sp | ibias vbd vbl vblf vbt vbc vref vth vcl vdd vss | mirror tree, vref and vth replicas, clamp gate, filtered stage bias |
-| amp | ip/amp.sp | in out vref vbl vbt vcl vdd vss | gain_stage with its servo |
 | bilowa | ip/bilowa.sp | rfin wake ibias vdd vss | the receiver |
 
-The sizes are derived by the scripts in `sizing/` (`make sizing`), which run ngspice on the PDK and print the figures that the netlists carry.
+The sizes are derived by the scripts in `sizing/` (`make sizing`), which run ngspice on the PDK and print the figures that the netlists carry. The coils are sized on the extracted core with `python3 sizing/match.py --detector build/extracted/core.spice`, after `signoff extract signoff/core.toml core`.
+
+## Layout
+
+The detector, the gain stage, the servo and the core are drawn by the Magic Tcl scripts in `layout/`, from the kit's device generators. `make layout` writes their GDS into `build/layout/`, and nothing drawn is committed. The core places one drawn detector and three drawn gain stages, each beside its servo, and brings every port to its left edge. The coupling cap's bottom plate faces rf, so its 33 fF to the substrate loads the match, on which the coils are tuned, and not the detector gate.
+
+| Cell | Placement |
+|---|---|
+| detector | Cc as a 2 x 2 MIM array, the detector, load, bias resistor and carrier filter in a row above it |
+| gain_stage | M1 and M3 unit fingers interdigitated in one row with a dummy at each end, M2, M5 and M4 above, M4's resistor in two segments |
+| servo | input pair in one row (dummy, A, B, B, A, dummy), the two mirror stacks interleaved, Cint as a 3 x 3 MIM array |
+| core | three servos and the detector in a 2 x 2 grid, the three stages stacked beside the detector |
+
+![Drawn core](doc/core.png)
+
+The picture is drawn from `build/layout/core.gds` by `doc/plot_core.py` (`KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r doc/plot_core.py`).
 
 ## Testbenches
 
-Each bench in `benches/` is a plain ngspice deck that instantiates the receiver and prints its figures as `name = number`. signoff supplies the models, corner, temperature, mismatch seed and leaf cells.
+Each bench in `benches/` is a plain ngspice deck that prints its figures as `name = number`. signoff supplies the models, corner, temperature, mismatch seed and cells, with the drawn ones from their extraction. The receiver benches instantiate `bilowa`:
 
 | Bench | Analysis | Rows |
 |---|---|---|
 | power | 200 us transient, no carrier | power |
-| ac | small-signal ratio v(sl)/v(det) from the port | gain, band_low, band_high, gain_mismatch |
+| ac | small-signal ratio v(sl)/v(det) from the port | gain, band_low, band_high, gain_mismatch, band_low_mismatch |
 | sens | .noise at sl, 10 kHz gain, 3 us tone at -45 dBm, then `python3 -m bilowa_measure.sens` | sensitivity |
 | s11 | AC at the 50 ohm port | s11 |
 | offset | operating point per mismatch sample, with each servo's vs and margin | slicer_offset |
-| wake | 5 us mark and 5 us space at -40 dBm from the operating point, with the recovery delay | wake_high, wake_low |
+| wake | 5 us mark and 5 us space at -40 dBm from the operating point, with the recovery delay, the chain's extremes and the detector tail | wake_high, wake_low |
 | pattern | Manchester 1 then 0 at 100 kbps and -45 dBm | pattern |
-| loop | voltage injection at each servo's output | servo_stability |
+| loop | voltage injection at each servo's output, on the drawn leaf cells | servo_stability |
 | startup | 60 ms transient from a 100 us supply ramp | startup |
 
-The sensitivity is an estimate from .noise, because ngspice devices are silent in transient. At typ the bench finds 66 uV rms referred to det and a responsivity of 88 kV/W (clean-clone CI run, schematic). It is 6.2 times the rms noise at sl from 100 Hz to 1 MHz, referred back by the 10 kHz chain gain and divided by the detector responsivity from the tone.
+Each drawn cell has a bench of its own in a configuration of kind analog, with its bias lines made by diode fixtures in the deck, so that only drawn cells are simulated:
+
+| Configuration | Bench | Row |
+|---|---|---|
+| signoff/detector.toml | detector_step: 1.5 us tone at -45 dBm through the match | detector_step, 1.1 mV or more |
+| signoff/gain_stage.toml | gain_stage_gain: one stage with its servo, loaded by the next stage's input | stage_gain, 21 dB or more |
+| signoff/servo.toml | servo_offset: DC sweep of the OTA at its rest point | servo_offset, 2 mV or less |
+| signoff/core.toml | core_gain: the core from det to sl with its bias from fixtures | core_gain, 66 dB or more |
+
+The sensitivity is an estimate from .noise, because ngspice devices are silent in transient. It is 6.2 times the rms noise at sl from 100 Hz to 1 MHz, referred back by the 10 kHz chain gain and divided by the detector responsivity from the tone. At typ the bench finds NOISE_DET uV rms referred to det and a responsivity of RESP_TYP kV/W (clean-clone CI run, extracted core).
+
+`make crossings` runs the short benches once, outside CI, at the crossings of the ranges (slow at 70 C, fast at 1.08 V and 70 C, each MOS corner with the opposite passives), the startup bench at slow and 70 C, and the wake bench at -20 dBm at typ. Its configuration is `crossings/crossings.toml`, and doc/crossings.md records the runs.
 
 ## Sign-off status
 
-`signoff run signoff/bilowa.toml` judges every row on the schematic netlists, since no block is drawn yet. The configuration adds the row gain_mismatch to the locked rows. One planted fault (`tests/faults/servo_inputs_swapped.patch`) swaps every servo's inputs and must fail the gain row. The open items, with their reasons, are listed in `signoff/pending`. See `doc/design_review.rst` for the review findings and the runs that cover them, and `doc/design-notes.md` for the design failures met so far.
+`signoff run signoff/bilowa.toml` judges every row on the extracted core, with the match, the slicer and the bias tree from their schematics, because they are not drawn. The configuration adds the rows gain_mismatch and band_low_mismatch to the locked rows. The planted faults are patches that signoff applies to a copy:
+
+| Fault | Where | Caught by |
+|---|---|---|
+| tests/faults/servo_inputs_swapped.patch | the servo's input pair in ip/servo.sp and its labels in layout/servo.tcl, rebuilt by `make layout` | gain row (signoff/bilowa.toml) |
+| tests/faults/servo_mirror_via_missing.patch | one via of the servo mirror in layout/servo.tcl | LVS (signoff/servo.toml) |
+
+The open items, with their reasons, are listed in `signoff/pending`. See `doc/design_review.rst` for the review findings and the runs that cover them, `doc/design-notes.md` for the design failures met so far, and `doc/ci-time.md` for the time a CI run takes.

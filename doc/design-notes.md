@@ -30,7 +30,7 @@ Fix, first attempt: 20 Mohm down to 1 Mohm. The shift fell to 57 uV, still with 
 
 At the slow corner wake is still high at the end of the space (wake bench, slow). There the detector step at -40 dBm is larger (27 mV with a 60 mV gate tone on the 100 MHz stand-in) and the chain gain is 76.7 dB, so each stage's settling tail must fall further before sl crosses vth. The recovery is a cascade of exponential tails: stage 1 must settle to within tens of uV, stage 2 to within about 1 mV, with stage time constants near 0.4 us set by the next stage's input capacitance (0.31 pF) over gm3 plus gds (about 0.9 uS).
 
-Attempts so far, on the 100 MHz stand-in at slow with a 60 mV gate tone: the weak clamp as built crosses vth 4.4 us after the mark. A clamp three times stronger crosses at 3.7 us, and with an added PMOS upper clamp at 3.5 us. Both cost chain gain (about 1.8 dB for the stronger clamp), and the fast corner has 0.3 dB of gain margin, so neither was taken. A faster stage needs less input capacitance on M1 at the same gds, or more current than the 12 uW row allows at this stage count.
+Attempts in the first circuit, on the 100 MHz stand-in at slow with a 60 mV gate tone: the weak clamp as built crosses vth 4.4 us after the mark. A clamp three times stronger crosses at 3.7 us, and with an added PMOS upper clamp at 3.5 us. Both cost chain gain (about 1.8 dB for the stronger clamp), and the fast corner had 0.3 dB of gain margin, so neither was taken. The fix came with the shorter stage devices and the new gate network, described below.
 
 ## Output clamp costs gain
 
@@ -38,12 +38,77 @@ A follower clamp from vdd with its gate one replica gate above vref keeps a fall
 
 ## Noise above the budget
 
-The sensitivity bench gives about 64 uV rms referred to det at typ, against 21 uV in the budget. The estimate still meets the row, at -53.4 dBm (sens bench, typ, match gain 11). Which devices dominate has not been broken down yet, because the runs here printed only total noise.
+The sensitivity bench gave about 64 uV rms referred to det at typ in the first circuit, against 21 uV in the budget. The estimate still met the row, at -53.4 dBm (sens bench, typ, match gain 11). The breakdown by device is in the note on the bias lines below.
 
 ## Long devices past the model range
 
-The PSP model cards state a valid length up to 10 um. The servo mirror is built from stacked 10 um devices for that reason. The slicer's mirror (30 um) and its inverter starve device (40 um) are still single devices past that range. PSP evaluates them, but their figures rest on extrapolation.
+The PSP model cards state a valid length up to 10 um. The servo mirror is built from stacked 10 um devices for that reason. The slicer's mirror (30 um) and its inverter starve device (40 um) were single devices past that range. Both are now stacks of 10 um devices (three and four), and the slicer tail has three units, because vbc carries 70 nA a unit and not the 50 nA the slicer was first sized for.
 
 ## Slicer bias kicked by its own edges
 
 On slow input ramps the slicer's second stage and inverter starve device kicked vbc by 7 to 13 mV on every edge, and wake switched several times per crossing. A 1.35 pF cap from vbc to vdd and a starve device gated from vss instead of vbc fixed it (slicer bench outside CI, 0.02 mV/us ramps at three corners).
+
+## Stage load in strong inversion
+
+At slow a -40 dBm mark drove a2 from 335 mV to 812 mV, because M3 (one 0.15 um finger) carried the whole source current in strong inversion, and sl fell to 15 mV. A bench that drives det with a current step (the same 5 us mark, no carrier) reproduced it in seconds, with recovery_us 4.1 at slow. M3 became a series stack of M1's unit finger, so the gain is a finger ratio. With 10 um fingers the stack's gate added about 0.1 pF to every stage output and the recovery stayed at 2.5 us. Shorter fingers cut it: at 2 um the recovery fell to 0.9 us but gm/gds of M1 fell to 26, which left 64 dB at fast. At 4 um (five fingers for M1, seven in series for M3, A0 of 35) the chain gives 69 to 75 dB over the corners with recovery near 2 us. Stage 1 still swings more upward than the clamp allows downward, which is listed under V1 in the design review.
+
+A PMOS follower as an upper clamp was tried, with its gate one PMOS gate below vref. vref sits at 0.2 to 0.3 V, below one PMOS threshold, so the clamp gate would need to be below vss. The replica carried 0.6 nA instead of 11 nA, and the clamp did nothing. It was removed.
+
+## Servo offset at fast and hot
+
+At fast every stage rested 3.5 to 3.8 mV above vref, which cost 0.8 dB a stage through M3's extra current (op point, fast). The servo's mirror diode, three 0.3 um by 10 um devices at 1.75 nA a side, dropped only 86 mV, about 2.9 UT at 70 C. Its side therefore left saturation, and the output side carried 10% more. Narrower 0.15 um fingers made it worse (77 mV, 4.5 mV of offset), because this kit's narrow NMOS has the lower threshold. The tail went to 7 nA and the stack to four devices. The diode now drops 130 mV at fast, and the offset there is 0.9 mV in the chain and 1.9 mV in the servo's own bench (signoff/servo.toml).
+
+The larger tail raised f_hp, and a fast sample at 0 C reached 3.09 kHz of lower band edge (band_low_mismatch, fast). Cint went from 30 pF to 45 pF, which gave 2.15 kHz at the worst sample on the extracted core.
+
+## Gate tail after a mark
+
+The saved gate waveform at slow showed that the gate's mean jumps by about +0.55 mV at the start of a mark and by the same amount down at its end. This comes from the detector's nonlinear gate capacitance, not from a DC pump alone. During the mark the bias path bleeds part of that charge away, so after the mark the gate sits 74 uV low and returns with a 2.7 us time constant, which put det 40 uV high 3 us later. The return path was Rb (100 kohm) into vbd, whose diode (1/gm near 70 kohm) carried a 5 pF cap, which made a slow second pole.
+
+Attempts (detector and match with a 2.4 GHz carrier, slow, det offset 3 us after the mark): Rb at 20 kohm gave 13.2 uV. A 2 Mohm and 20 pF filter on vbd gave 76 uV, because the charge then parks on the filter cap and leaves with its 40 us time constant. Removing the vbd cap and running the vbd diode at 1 uA in two fingers gave 1.3 uV with Cc at 9.6 pF, and 0.1 uV with Cc at 5 pF. Cc is 5 pF, which also halves the bottom plate's load on the match. The wake bench prints det_tail_uv.
+
+## Coupling cap bottom plate on the match
+
+The first drawn detector gave 0.14 mV of detector step at -45 dBm against 1.9 mV on its schematic (signoff/detector.toml, typ). The 80 um MIM's bottom plate put 58 fF on rf, and with 14 fF more on the gate the series coil resonated well below 2.4 GHz. Cc went to 5 pF (33 fF of bottom plate), the bottom plate faces rf, and sizing/match.py now takes the extracted core's netlist (`python3 sizing/match.py --detector build/extracted/core.spice`). The coils are 23.9 nH and 4.8 nH, and the extracted core gives S11 of -23.5 to -35.7 dB.
+
+## Start-up bench lost convergence
+
+With the slicer's long devices split into stacks, the startup bench stopped with 'timestep too small' at the slicer's first edge at typ. The old slicer passed by chance, and each single change of the new one also failed. A 1 us limit on the time step instead of 5 us (or trtol=1) runs through, so the bench now holds the step to 1 us.
+
+## Bias lines and noise
+
+Per-device summary of .noise at typ, schematic, 100 Hz to 1 MHz at sl (264 mV in all, 59.6 uV referred to det), from a noise deck with the last argument of the noise line set to 1:
+
+| Device | Share |
+|---|---|
+| bias XMn0, the host input diode, channel noise | 33% |
+| bias XMn0, gate current noise | 9% |
+| bias XMp2, the vbd reference diode | 21% |
+| detector XMd | 12% |
+| stage 1 M1 | 8% |
+| stage 1 M2 | 7% |
+| bias XMn2, the vbd mirror | 5% |
+| detector XRb | 4% |
+| detector XMl | 4% |
+
+The top three contributors are the host input diode, the vbd diode and the detector device. The host diode reaches the detector through XMn2, which mirrors ibias seven times over into the vbd diode. Stage 1's source bias (vbl) now has its own RC, which removed the 16% that the vbl reference had.
+
+An RC of 10 Mohm and 5 pF on XMn2's gate was tried. It lowered the total only from 247 mV to 232 mV, because its corner is at 3.2 kHz, inside the band, and the resistor's own noise replaced two thirds of what it removed. The same holds for the older vblf filter, which breaks the loop through the shared source bias but filters little noise. A filter that works needs its corner below about 300 Hz (for example 20 Mohm and 30 pF, near 0.02 mm2 of MIM and 14 mm of rhigh), and was not taken. The sensitivity estimate meets its row with about 7 dB to spare.
+
+## Carrier time step
+
+On the detector with a 2.4 GHz tone at typ, a maximum step of 20, 30, 40 and 50 ps gave the same detector step (5.8031 to 5.8032 mV) and the same run time. The simulator takes about 14 ps steps on its own truncation-error control (72,000 accepted points a microsecond on the whole receiver), so the limit never binds. reltol=1e-3 halved the run time but moved the detector step by 24%. A looser truncation tolerance (trtol=20 against the default 7) took 24% fewer points and moved the step by 0.9% at typ, but by 3.6% at slow and 4.3% at fast, which is past the 2% allowed for a coarser step. The project keeps reltol=1e-4 and the default trtol in the carrier benches.
+
+## Layout traps
+
+Met while drawing the detector, gain stage, servo and core in Magic from the kit's generators:
+
+- The generators name a subcell by a hash of its parameters and read an existing .mag of that name from the working folder, so a second run drew over the first one's devices. Each script now empties its own folder under build/layout first, and the servo's and detector's subcells are renamed with the cell's prefix before the GDS is written.
+- A Tcl proc named `port` hides Magic's own command, which the generators call for their pin labels, and they failed with 'wrong # args'.
+- Called directly, `magic::gencell` takes `w` as the width of one finger, not the total.
+- `gds write` without the .gds extension on a relative path wrote nothing, and Magic exits 0 after a Tcl error in batch, so the Makefile checks that the GDS exists.
+- Magic writes rhigh without nSD and EXTBlock. The detector and gain stage scripts add both over the resistor with KLayout's Python module, and delete the GDS if that step fails. rhigh's default vias leave Metal2 pads below the M2.d area, so it is drawn with `bar 0 vias 0 guard 0` and own vias.
+- The cap_cmim generator clamps w and l to 30 um unless given `wmax 75 lmax 75`, and the DRC deck allows no MIM above 5625 um2, so Cint is a 3 x 3 array. Array plates are joined only within a column, so TopMetal1 and Metal5 straps join them. Magic's rules keep Via4 0.81 um from a MIM.
+- Multi-finger devices from the generator leave their gates unjoined, and one-sided gate contacts fail pSD rules at the guard ring.
+- In the core, `findlabel` leaves the box where it was when a label is missing, so the script checks that the box moved. The first routing ran a1 and sl side by side on Metal4 (8.9 fF), which closed a positive loop over two inverting stages and peaked the fast corner by 1.4 dB near 200 kHz. The two routes are now apart.
+- A row in a configuration of kind analog fails while its bench simulates any cell from its schematic, so the block benches make their bias lines from diode fixtures in the deck.
+- The extracted core is flat, so a probe of a servo's tail reads `xdut.xcore.xservo1_tail`, not `xdut.xcore.xservo1.tail`.
