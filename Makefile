@@ -10,8 +10,8 @@ DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 
 .PHONY: wake test pytest signoff layout crossings sizing results plots clean
 
-# Run the wake bench at typical and print its figures
-wake:
+# Run the wake bench at typical on the drawn core and print its figures
+wake: layout
 	$(SIGNOFF) sim signoff/bilowa.toml wake --corner typ
 
 # Run the unit tests, then sign-off on every configuration

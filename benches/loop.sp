@@ -1,7 +1,7 @@
 Bilowa offset servo loop gain, one probe a loop
 
-
-* receiver as in bilowa, with each servo loop broken at its vs by a probe
+* receiver as in the core, with each servo loop broken at its vs by a probe
+* The leaf cells are extracted, and the core's own wiring is estimated below.
 Xmatch rfin rf vss match
 Xdet rf det vbd vdd vss detector
 Xstage1 det a1 vsi1 vbl vcl vdd vss gain_stage
@@ -13,16 +13,16 @@ Xservo3 sl vref vso3 vbt vdd vss servo
 Xslicer sl vth wake vbc vdd vss slicer
 Xbias ibias vbd vbl vblf vbt vbc vref vth vcl vdd vss bias
 
-* wire loads between blocks, as in bilowa
-Cw_det det vss 10f
-Cw_a1 a1 vss 10f
-Cw_a2 a2 vss 10f
-Cw_sl sl vss 10f
+* core wiring from its extraction, and the wire loads of bilowa
+Cw_det det vss 2f
+Cw_a1 a1 vss 9f
+Cw_a2 a2 vss 7f
+Cw_sl sl vss 28f
 Cw_vref vref vss 30f
 
 * probes: series voltage injection between the servo output and the M4 gate
 * Voltage injection alone is exact enough here, because the M4 gate (about 0.1 pF) is a
-* hundred times higher in impedance than the servo output with its 15 pF Cint.
+* hundred times higher in impedance than the servo output with its 45 pF Cint.
 Vp1 vso1 vsi1 dc 0 ac 0
 Vp2 vso2 vsi2 dc 0 ac 0
 Vp3 vso3 vsi3 dc 0 ac 0

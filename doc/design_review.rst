@@ -88,19 +88,20 @@ simulate the extracted core.
        and sl to 15 mV, and stage 3 cannot leave saturation until a2 is back.
      - serious
      - M3 is a stack of seven unit fingers, M1 and M3 are 4 um long, so the stage pole
-       rose and the recovery shortened. Falling outputs are held by the one-finger
-       clamp near 3 nUT (a1 falls 101 mV at slow). Rising outputs and sl still swing
-       about 300 mV (a2 up 308 mV, sl down 291 mV at slow), which is more than
-       3 nUT. A PMOS upper clamp was tried and cannot be biased, because vref sits
-       below one PMOS threshold. The recovery meets its budget regardless (V4).
+       rose and the recovery shortened. Stage 1's falling output stays near 3 nUT
+       (a1 falls 47 to 85 mV over the corners). The rising output and sl still swing
+       more than 3 nUT (a2 up 295 to 317 mV, sl down 185 to 291 mV). A PMOS upper
+       clamp was tried and cannot be biased, because vref sits below one PMOS
+       threshold. The recovery meets its budget regardless (V4). Figures from the
+       clean-clone CI run of commit 9c0a6ea.
      - wake bench at every corner, which prints a1, a2 and sl extremes
    * - V2
      - det is still 40 uV high 3.5 us after the mark, which is 0.6 mV at a1.
      - serious
      - The gate's mean moves about 0.5 mV during a mark through the gate's nonlinear
        capacitance. The bias path now returns that charge in about 0.3 us: Cc is 5 pF,
-       Rb 20 kohm, the vbd diode runs at 1 uA, and vbd carries no cap. det is 2.1 uV
-       high 3 us after the mark at slow.
+       Rb 20 kohm, the vbd diode runs at 1 uA, and vbd carries no cap. det is within
+       0.4 uV of rest 3 us after the mark at every corner (CI run of commit 9c0a6ea).
      - wake bench (det_tail_uv) at every corner
    * - V3
      - The chain gain spreads from 66.3 dB (fast) to 76.7 dB (slow), and gain_mismatch
@@ -110,13 +111,15 @@ simulate the extracted core.
        mirror, so the fast-corner servo offset fell from 3.8 mV to 0.9 mV. The
        injection is scaled in transconductance (P3). The gain is 69.4 dB at fast and
        75.1 dB at slow (spread 5.8 dB), and 67.8 dB at the worst fast sample, which is
-       above the row but below the 68 dB aim.
+       above the row but below the 68 dB aim. Over the samples the spread is 7.8 dB,
+       past the 6 dB aim (CI run of commit 9c0a6ea).
      - gain row, gain_mismatch at slow and fast, 0 and 70 C
    * - V4
      - A 5 us mark gives a wake pulse of 8.7 to 10 us.
      - serious
-     - The repairs of V1 to V3 bring recovery_us to 2.3 us at slow. The -20 dBm case
-       runs among the crossings.
+     - The repairs of V1 to V3 bring recovery_us to 2.27 us at fast, 2.48 us at typ
+       and 2.67 us at slow (CI run of commit 9c0a6ea), and to 2.42 us at -20 dBm at typ
+       (crossings).
      - wake bench (recovery_us) at every corner, make crossings (wake_strong)
    * - V5
      - Noise at det is three times its budget, and bias lines carry most of it.
@@ -155,7 +158,10 @@ simulate the extracted core.
      - Scaling the injection by current range takes away the servo's correction range.
      - serious
      - M4 carries 300 kohm of rhigh at its source, which cuts its transconductance
-       about four times while it still sinks up to about 0.7 Is over the OTA's range.
+       about four times. Within the OTA's output range (up to the tail less 4 UT) it
+       sinks up to 0.7 Is at typ and more at fast, but only about 0.58 Is at slow and
+       0 C (0.49 uA at 0.57 V, DC sweep of M4 and its resistor), which misses the aim
+       there. The 60 slow samples still keep every servo 55 mV or more inside its range.
      - offset bench (servo margins over 60 samples at slow)
    * - P4
      - Extracted fingers double the device count, and CI time with it.

@@ -88,8 +88,8 @@ def main():
         if row.get("stretch"):
             status += ", stretch"
         title = f"{row['name']} ({unit})" if unit else row["name"]
-        source = SOURCE.get(row["name"], "extracted core") if any(cells) else ""
-        lines.append(f"| {title} | {limit} | " + " | ".join(cells) + f" | {source} | {status} |")
+        origin = SOURCE.get(row["name"], "extracted core") if any(cells) else ""
+        lines.append(f"| {title} | {limit} | " + " | ".join(cells) + f" | {origin} | {status} |")
     lines += ["", END]
 
     # Replace the blocks in the README

@@ -3,10 +3,10 @@
 Bilowa is a 2.4 GHz on-off-keyed wake-up receiver front end for the always-on domain of a sensor node, on IHP SG13G2. It turns the 50 ohm antenna port into a digital wake bit for Manchester data at 10 to 100 kbps, from one supply of 1.08 to 1.32 V between 0 and 70 C, with one 100 nA bias current from the host. A lumped LC match drives a PMOS square-law detector in subthreshold, and three common-source gain stages follow it. Each stage is held at its operating point by a five-transistor nanoamp OTA in DC feedback (the offset servo), so DC sees no gain and the chain never saturates on offset. A continuous-time comparator slices the last stage's output against a replica threshold. Every block is hand-written SPICE on sg13_lv MOS, cap_cmim and rhigh.
 
 ```
-             coils Q 15 (off core)
- rfin --[ match ]-- rf --[ detector ]-- det --[ amp ]-- a1 --[ amp ]-- a2 --[ amp ]-- sl --[ slicer ]-- wake
-                                |                  |     gain_stage + servo + clamp    |            |
- ibias --[ bias ]-- vbd --------+   vref vbl vblf vbt vcl --------------------------------      vth ---+
+             coils Q 15 (off core)  |<------------------------ drawn core ------------------------>|
+ rfin --[ match ]-- rf --[ detector ]-- det --[ stage ]-- a1 --[ stage ]-- a2 --[ stage ]-- sl --[ slicer ]-- wake
+                                |                 each stage with its servo                    |            |
+ ibias --[ bias ]-- vbd --------+   vref vbl vblf vbt vcl ----------------------------------------      vth ---+
 ```
 
 ## Results
@@ -15,50 +15,61 @@ Each row is judged by `signoff` at the three corners: typ (tt, 1.2 V, 27 C), slo
 
 <!-- results: written by doc/results_table.py -->
 
-Figures from the clean-clone CI run of `signoff run signoff/bilowa.toml` on 2026-12-22 (commit 63c4243). Every figure comes from the schematic netlists, none yet from an extracted layout.
+Figures from the clean-clone CI run of commit 9c0a6ea on 2026-12-23 (`CI=true bash .ci/run`). Each bench simulates the extracted layout of the drawn cells, and the match, the slicer and the bias tree, which are not drawn, from their schematics.
 A corner's figure is its worst value over temperature and mismatch samples.
 
-| Row | Limit | typ | slow | fast | Status |
-|---|---|---|---|---|---|
-| power (uW) | at most 12 | 9.389 |  |  | met |
-| power_stretch (uW) | at most 6 | 9.389 (unmet) |  |  | unmet, stretch |
-| gain (dB) | at least 66 | 70.89 | 76.73 | 66.33 | met |
-| band_low (kHz) | at most 3 | 1.035 | 1.116 | 0.7612 | met |
-| band_high (kHz) | at least 120 | 215.2 | 170.9 | 248.6 | met |
-| sensitivity (dBm) | at most -45 | -53.36 | -54.31 | -52.2 | met |
-| sensitivity_stretch (dBm) | at most -52 | -53.36 | -54.31 | -52.2 | met, stretch |
-| s11 (dB) | at most -8 | -35.48 | -22.3 | -34.36 | met |
-| slicer_offset (mV) | at most 40 |  | 30.84 |  | met |
-| wake_high | at least 0.9 | 1 | 1 | 0.9998 | met |
-| wake_low | at most 0.1 | 1.154e-06 | 1 (unmet) | 9.271e-06 | unmet |
-| pattern | at least 0.9 | 1 |  |  | met |
-| servo_stability (deg) | at least 45 | 89.87 | 89.8 | 89.71 | met |
-| startup (ms) | at most 50 | 20.8 | 35.84 | 12.16 | met |
-| model_gain (dB) | at most 1.5 |  |  |  | not run, no bench yet |
-| gain_mismatch (dB) | at least 66 |  | 72.74 |  | met |
+| Row | Limit | typ | slow | fast | Source | Status |
+|---|---|---|---|---|---|---|
+| power (uW) | at most 12 | 9.914 |  |  | extracted core | met |
+| power_stretch (uW) | at most 6 | 9.914 (unmet) |  |  | extracted core | unmet, stretch |
+| gain (dB) | at least 66 | 73.27 | 75.13 | 69.35 | extracted core | met |
+| band_low (kHz) | at most 3 | 1.459 | 1.213 | 1.603 | extracted core | met |
+| band_high (kHz) | at least 120 | 204.6 | 188.7 | 234.1 | extracted core | met |
+| sensitivity (dBm) | at most -45 | -51.47 | -52.48 | -50.05 | extracted core | met |
+| sensitivity_stretch (dBm) | at most -52 | -51.47 (unmet) | -52.48 | -50.05 (unmet) | extracted core | unmet, stretch |
+| s11 (dB) | at most -8 | -35.7 | -23.53 | -27.04 | extracted core | met |
+| slicer_offset (mV) | at most 40 |  | 31.9 |  | extracted core | met |
+| wake_high | at least 0.9 | 1 | 1 | 0.9998 | extracted core | met |
+| wake_low | at most 0.1 | 1.154e-06 | 1.554e-07 | 9.268e-06 | extracted core | met |
+| pattern | at least 0.9 | 1 |  |  | extracted core | met |
+| servo_stability (deg) | at least 45 | 89.61 | 89.68 | 89.51 | extracted leaf cells | met |
+| startup (ms) | at most 50 | 7.323 | 11.16 | 4.347 | extracted core | met |
+| model_gain (dB) | at most 1.5 |  |  |  |  | not run, no bench yet |
+| gain_mismatch (dB) | at least 66 |  | 70.09 | 67.79 | extracted core | met |
+| band_low_mismatch (kHz) | at most 3 |  | 1.287 | 2.145 | extracted core | met |
 
 <!-- end of results -->
 
 The drawn cells each have a configuration of their own with one row on the cell alone:
 
 <!-- cells: written by doc/results_table.py -->
+
+Figures from the clean-clone CI run of commit 9c0a6ea on 2026-12-23 (`CI=true bash .ci/run`), one configuration of kind analog for each cell, on its extracted layout.
+
+| Cell | Area (um2) | Wiring (fF) | Row | Limit | typ | slow | fast | Verdict |
+|---|---|---|---|---|---|---|---|---|
+| detector | 8152 | 125 | detector_step (mV) | at least 1.1 | 1.461 | 1.605 | 1.261 | PASS |
+| gain_stage | 886 | 83 | stage_gain (dB) | at least 21 | 24.09 | 24.62 | 22.66 | PASS |
+| servo | 32257 | 196 | servo_offset (mV) | at most 2 | 0.7604 | 0.4973 | 1.923 | PASS |
+| core | 140978 | 1106 | core_gain (dB) | at least 66 | 72.76 | 74.48 | 68.82 | PASS |
+
 <!-- end of cells -->
 
 ![Chain gain at the three corners](doc/chain_gain.png)
 
 The plot is drawn by `make plots` (doc/plot_gain.py) from the ac bench at each corner on the extracted core. The dotted lines mark the 66 dB gain row and the 3 kHz and 120 kHz band rows.
 
-The raw wake bit is not quiet at rest. At typ the rms noise at sl is NOISE_SL mV against a rest offset X of X_TYP mV (sens bench in the same CI run, an estimate from .noise), so the bit toggles on noise without a carrier. This cannot be fixed within the locked rows and 12 uW, and the wake-pattern correlator that follows is meant to reject such false wakes.
+The raw wake bit is not quiet at rest. At typ the rms noise at sl is 247 mV against a rest offset X of 24.3 mV (sens bench in the same CI run, an estimate from .noise), so the bit toggles on noise without a carrier. This cannot be fixed within the locked rows and 12 uW, and the wake-pattern correlator that follows is meant to reject such false wakes.
 
 ## Getting started
 
-On a fresh machine of this project's kind, set up and run the main job (the wake bench at typical, which prints its figures):
+On a fresh machine of this project's kind, set up and run the main job (the wake bench at typical on the drawn core, which `make wake` draws first, and which prints its figures):
 
 ```
 bash .ci/install && make wake
 ```
 
-Run the tests (pytest, then `signoff run` on every configuration in `signoff/`):
+Run the tests (pytest, `make layout`, then `signoff run` on every configuration in `signoff/`):
 
 ```
 make test
@@ -131,7 +142,7 @@ Each drawn cell has a bench of its own in a configuration of kind analog, with i
 | signoff/servo.toml | servo_offset: DC sweep of the OTA at its rest point | servo_offset, 2 mV or less |
 | signoff/core.toml | core_gain: the core from det to sl with its bias from fixtures | core_gain, 66 dB or more |
 
-The sensitivity is an estimate from .noise, because ngspice devices are silent in transient. It is 6.2 times the rms noise at sl from 100 Hz to 1 MHz, referred back by the 10 kHz chain gain and divided by the detector responsivity from the tone. At typ the bench finds NOISE_DET uV rms referred to det and a responsivity of RESP_TYP kV/W (clean-clone CI run, extracted core).
+The sensitivity is an estimate from .noise, because ngspice devices are silent in transient. It is 6.2 times the rms noise at sl from 100 Hz to 1 MHz, referred back by the 10 kHz chain gain and divided by the detector responsivity from the tone. At typ the bench finds 53.6 uV rms referred to det and a responsivity of 46.6 kV/W (clean-clone CI run, extracted core).
 
 `make crossings` runs the short benches once, outside CI, at the crossings of the ranges (slow at 70 C, fast at 1.08 V and 70 C, each MOS corner with the opposite passives), the startup bench at slow and 70 C, and the wake bench at -20 dBm at typ. Its configuration is `crossings/crossings.toml`, and doc/crossings.md records the runs.
 

@@ -50,7 +50,7 @@ On slow input ramps the slicer's second stage and inverter starve device kicked 
 
 ## Stage load in strong inversion
 
-At slow a -40 dBm mark drove a2 from 335 mV to 812 mV, because M3 (one 0.15 um finger) carried the whole source current in strong inversion, and sl fell to 15 mV. A bench that drives det with a current step (the same 5 us mark, no carrier) reproduced it in seconds, with recovery_us 4.1 at slow. M3 became a series stack of M1's unit finger, so the gain is a finger ratio. With 10 um fingers the stack's gate added about 0.1 pF to every stage output and the recovery stayed at 2.5 us. Shorter fingers cut it: at 2 um the recovery fell to 0.9 us but gm/gds of M1 fell to 26, which left 64 dB at fast. At 4 um (five fingers for M1, seven in series for M3, A0 of 35) the chain gives 69 to 75 dB over the corners with recovery near 2 us. Stage 1 still swings more upward than the clamp allows downward, which is listed under V1 in the design review.
+At slow a -40 dBm mark drove a2 from 335 mV to 812 mV, because M3 (one 0.15 um finger) carried the whole source current in strong inversion, and sl fell to 15 mV. A bench that drives det with a current step (the same 5 us mark, no carrier) reproduced it in seconds, with recovery_us 4.1 at slow. M3 became a series stack of M1's unit finger, so the gain is a finger ratio. With 10 um fingers the stack's gate added about 0.1 pF to every stage output and the recovery stayed at 2.5 us. Shorter fingers cut it: at 2 um the recovery fell to 0.9 us but gm/gds of M1 fell to 26, which left 64 dB at fast. At 4 um (five fingers for M1, seven in series for M3, A0 of 35) the chain gives 69 to 75 dB over the corners with recovery near 2 us. A rising output (a2) still swings about 300 mV, and sl falls 185 to 290 mV, both past the 3 nUT that the plan asks for. The recovery meets its 3 us budget regardless, and the open part is listed under V1 in the design review.
 
 A PMOS follower as an upper clamp was tried, with its gate one PMOS gate below vref. vref sits at 0.2 to 0.3 V, below one PMOS threshold, so the clamp gate would need to be below vss. The replica carried 0.6 nA instead of 11 nA, and the clamp did nothing. It was removed.
 
