@@ -39,23 +39,19 @@ signoff:
 	done
 
 # Run the short benches once at the range crossings, outside CI
+# A missed row is recorded and the runs go on, but a run without figures stops the target.
 CROSS_CORNERS := slow_hot fast_low slow_fastpass fast_slowpass
 CROSS_BENCHES := ac s11 offset loop power
 
 crossings: layout
 	@mkdir -p build/crossings
 	sed 's/6.325m/63.25m/; s/6.32 mV/63.2 mV/; s/-40 dBm/-20 dBm/' benches/wake.sp >build/crossings/wake_strong.sp
-	@set -e; for corner in $(CROSS_CORNERS); do for bench in $(CROSS_BENCHES); do \
+	@runs="$(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),$(bench):$(corner))) startup:slow_hot wake_strong:typ"; \
+	for run in $$runs; do bench=$${run%%:*}; corner=$${run##*:}; log=build/crossings/$$bench.$$corner.txt; \
 	  echo "make: crossings $$bench at $$corner"; \
-	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 >build/crossings/$$bench.$$corner.txt 2>&1; \
-	  grep "^$$bench \|^row" build/crossings/$$bench.$$corner.txt; \
-	  ! grep -q "not measured" build/crossings/$$bench.$$corner.txt; \
-	done; done
-	@for run in "startup slow_hot" "wake_strong typ"; do set -- $$run; \
-	  echo "make: crossings $$1 at $$2"; \
-	  $(SIGNOFF) sim crossings/crossings.toml $$1 --corner $$2 --samples 0 >build/crossings/$$1.$$2.txt 2>&1; \
-	  grep "^$$1 \|^row" build/crossings/$$1.$$2.txt; \
-	  ! grep -q "not measured" build/crossings/$$1.$$2.txt || exit 1; \
+	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 >$$log 2>&1; \
+	  if ! grep "^$$bench $$corner: \|^row" $$log || grep -q "not measured\|runs failed" $$log; then \
+	    echo "make: $$bench gave no value at $$corner, see $$log"; exit 1; fi; \
 	done
 
 # Print the sizes that the netlists carry

@@ -8,21 +8,27 @@ Vtail vdd vdut 0
 XMp5 vbt vbt vdd vdd sg13_lv_pmos w=10u l=10u ng=10
 Ibt vbt vss 35n
 
-* inputs through source resistors, inn at the vref level, inp swept around it
-Vref ref vss 0.33
+* inputs through source resistors, inn at vref from a replica diode, inp swept around it
+XMr ref ref vss vss sg13_lv_nmos w=1.4u l=4u
+Iref vdd ref 260n
 Rinn ref inn 100k
-Vin in vss 0.33
+Vin in ref 0
 Rinp in inp 100k
 
-* output held at its rest level, so that this source carries the output current
-Vvs vs vss 0.45
+* output held at its rest level by a replica of M4 and its resistor at 0.3 uA
+* The rest level moves from about 0.22 V at fast to 0.46 V at slow, and the mirror's output
+* voltage sets part of the offset, so it must follow the corner. Vvs carries the output current.
+XM4r vsr vsr s4r vss sg13_lv_nmos w=4u l=4u ng=4
+XR4r s4r vss vss rhigh w=0.5u l=110u
+I4r vdd vsr 0.3u
+Vvs vs vsr 0
 
 * supplies
 Vdd vdd vss {vdd}
 Vss vss 0 0
 
 .control
-dc Vin 0.29 0.37 0.1m
+dc Vin -0.04 0.04 0.1m
 
 * input difference and output current, out of the OTA into vs
 let vdiff = v(inp) - v(inn)

@@ -12,9 +12,9 @@ XMb2 vs inn tail vdd sg13_lv_pmos w=2u l=8u
 XMa2 m inp tail vdd sg13_lv_pmos w=2u l=8u
 
 * mirror load, four 0.3u x 10u in series a side
-* The stack gives W/L of 1/133, so the diode still drops 4 UT at fast and 70 C, where a
-* minimum NMOS carries 0.1 nA with its gate at zero. With less, the diode leaves saturation
-* and the servo holds its stage several mV above vref. The kit models stop at l=10u.
+* The stack gives W/L of 1/133, so the diode still drops 4 UT at fast and 70 C. A three-high
+* stack at half the current dropped 2.9 UT there, left saturation, and held every stage
+* 3.5 mV above vref. The kit models stop at l=10u.
 XMm1a m m m1 vss sg13_lv_nmos w=0.3u l=10u
 XMm1b m1 m m3 vss sg13_lv_nmos w=0.3u l=10u
 XMm1c m3 m m5 vss sg13_lv_nmos w=0.3u l=10u

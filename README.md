@@ -55,6 +55,8 @@ Figures from the clean-clone CI run of commit 9c0a6ea on 2026-12-23 (`CI=true ba
 
 <!-- end of cells -->
 
+After that run the servo bench was changed to take vref from a replica diode and to hold the servo output at the rest level of its own corner (a replica of M4 and its resistor), where it had used fixed 0.33 V and 0.45 V. `signoff run signoff/servo.toml` then gives 0.42, 0.46 and 1.06 mV at typ, slow and fast.
+
 ![Chain gain at the three corners](doc/chain_gain.png)
 
 The plot is drawn by `make plots` (doc/plot_gain.py) from the ac bench at each corner on the extracted core. The dotted lines mark the 66 dB gain row and the 3 kHz and 120 kHz band rows.

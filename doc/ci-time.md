@@ -27,3 +27,5 @@ After this run the sens bench's tone was cut from 3 us to 2 us, because the dete
 On a 2-core machine the same work is at least 109 minutes if the CPU time stays at 218 minutes, inside the 120-minute limit by a small margin. The CPU time measured here includes the slowdown of eight runs sharing the memory, so two runs at a time should take less, but this was not measured on two cores. Fewer, wider fingers were not drawn in this step, and the pattern bench alone takes about an hour, so it bounds the wall time on any machine.
 
 The loop bench's estimated core wiring was also set from the core's extraction after this run, and its three corners were rerun with `signoff sim` (least phase margin 89.6, 89.7 and 89.5 degrees at typ, slow and fast, as in the CI run).
+
+The servo bench was also changed after this run, to measure the offset at each corner's own vref and output rest level, and `signoff run signoff/servo.toml` passed with it (0.42, 0.46 and 1.06 mV). The crossings target in the Makefile was changed to stop on a run without figures, which the earlier form could miss. It was not rerun in full.
