@@ -29,3 +29,7 @@ On a 2-core machine the same work is at least 109 minutes if the CPU time stays 
 The loop bench's estimated core wiring was also set from the core's extraction after this run, and its three corners were rerun with `signoff sim` (least phase margin 89.6, 89.7 and 89.5 degrees at typ, slow and fast, as in the CI run).
 
 The servo bench was also changed after this run, to measure the offset at each corner's own vref and output rest level, and `signoff run signoff/servo.toml` passed with it (0.42, 0.46 and 1.06 mV). The crossings target in the Makefile was changed to stop on a run without figures, which the earlier form could miss. It was not rerun in full.
+
+## Second clean-clone run
+
+Commit 3fb6a23, which carries the shorter sens tone, the loop bench's wiring, the servo bench's rest point and the crossings fix, was run the same way. It ended with exit code 0 after 3,771 s of wall time and 12,573 s (210 CPU-minutes) of user plus sys time. signoff/bilowa.toml ended `SIGNOFF OPEN`, open only on model_gain, with both faults caught, and the four cell configurations ended `SIGNOFF PASS`. The README tables still come from the first run.
