@@ -7,15 +7,16 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+MODELS := $(basename $(notdir $(wildcard model/*.va)))
 
-.PHONY: wake test pytest signoff layout crossings sizing results plots clean
+.PHONY: wake test pytest signoff layout model model-samples ber false-wake low-rate crossings sizing results plots clean
 
 # Run the wake bench at typical on the drawn core and print its figures
 wake: layout
 	$(SIGNOFF) sim signoff/bilowa.toml wake --corner typ
 
 # Run the unit tests, then sign-off on every configuration
-test: pytest layout signoff
+test: pytest layout model signoff
 
 # Draw every cell of layout/ into build/layout
 layout: $(DRAWN:%=build/layout/%.gds)
@@ -28,6 +29,22 @@ build/layout/%.gds: layout/%.tcl
 	@echo "make: magic layout/$*.tcl"
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "make: layout/$*.tcl wrote no $@"; exit 1; }
+
+# Compile the Verilog-A chain model into build/model
+model: $(MODELS:%=build/model/%.osdi)
+
+build/model/%.osdi: model/%.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# Run the model bench over the mismatch samples at typ and slow, outside CI
+model-samples: layout model
+	$(SIGNOFF) sim sweeps/sweeps.toml model --corner typ,slow --samples 30 -j 6 --out build/sweeps/model
+
+# Sweep the chain model with seeded noise, outside CI
+# Each reuses the runs of make model-samples, so run that first after a circuit change.
+ber false-wake low-rate: model
+	OMP_NUM_THREADS=1 $(PYTHON) -m bilowa_model.sweeps $@
 
 pytest:
 	$(PYTHON) -m pytest -q tests

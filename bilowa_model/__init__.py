@@ -1,0 +1,1 @@
+"""Bilowa behavioural model: block fits, chain runs and sweeps."""
