@@ -39,8 +39,10 @@ simulate the extracted core.
      - serious
      - Stated plainly. The sens bench prints noise_sl_mv and x_over_noise. Within the
        locked rows and 12 uW the raw bit cannot be made quiet at rest, and the
-       wake-pattern correlator is the later answer.
-     - sens bench (sensitivity row and its printed noise figures)
+       wake-pattern correlator is the later answer. On the model with seeded noise the
+       raw bit toggles about 197,000 times a second at rest at typ and 176,000 at slow.
+     - sens bench (sensitivity row and its printed noise figures), ``make false-wake``
+       (doc/sweeps.md)
    * - R4
      - S11 misses -8 dB at the cap_cmim corners when cap_cmim sets the resonance.
      - serious
@@ -65,10 +67,11 @@ simulate the extracted core.
      - At 10 kbps three highpasses turn a 100 us space after a long run of marks into a
        mark once f_hp passes about 1.1 kHz.
      - serious
-     - The 10 kbps run with 100 us runs is planned on the model and not built yet, so
-       the case is still open. The lower edge now sits at 1.1 to 1.6 kHz, higher than
-       in the first circuit, which makes this case more pressing.
-     - pending row low_rate_bench
+     - Run on the model at -45 dBm without noise (``make low-rate``). A 100 us space
+       after 2 ms of marks is read correctly at typ and in all 30 samples at slow. At
+       typ the first chip of data that continues the 2 ms mark is read as a space, so
+       one bit of twenty is lost there. The case stays open at typ.
+     - ``make low-rate`` (doc/sweeps.md)
    * - C2
      - A mismatch sample can saturate stage 1 while the last servo recentres sl, so the
        offset row passes on a deaf receiver.
@@ -145,8 +148,11 @@ simulate the extracted core.
      - A fault patched into a drawn cell's netlist changes nothing that is simulated.
      - serious
      - The servo swap patches both ip/servo.sp and layout/servo.tcl, with
-       ``build = "make layout"``. The layout fault removes a via in the servo mirror.
-     - faults check of signoff/bilowa.toml (gain row) and signoff/servo.toml (lvs)
+       ``build = "make layout"``. The model fault halves the detector reference in the
+       bias tree, which stays schematic. The layout fault removes a via in the servo
+       mirror.
+     - faults check of signoff/bilowa.toml (gain and model_chain_gain rows) and
+       signoff/servo.toml (lvs)
    * - P2
      - Leaf extraction alone leaves rf and the chain wiring as estimates.
      - serious
@@ -174,5 +180,6 @@ simulate the extracted core.
        nominal.
      - serious
      - The project row band_low_mismatch holds f_low at 3 kHz or less over the samples
-       at slow and fast, 0 and 70 C. The 10 kbps run waits for the model.
-     - band_low_mismatch row, pending row low_rate_bench
+       at slow and fast, 0 and 70 C. The 10 kbps run covers the 30 samples at slow on
+       the model and picks the worst with worst(). Every sample reads all its chips.
+     - band_low_mismatch row, ``make low-rate`` (doc/sweeps.md)

@@ -17,7 +17,11 @@ CORNERS = ("typ", "slow", "fast")
 DRAWN = ("detector", "gain_stage", "servo", "core")
 
 # The loop bench places the drawn leaf cells, every other bench the drawn core.
-SOURCE = {"servo_stability": "extracted leaf cells"}
+SOURCE = {
+    "servo_stability": "extracted leaf cells",
+    "model_gain": "model against extracted core",
+    "model_chain_gain": "model from extracted blocks",
+}
 
 
 def rows():

@@ -77,7 +77,7 @@ Run the tests (pytest, `make layout`, then `signoff run` on every configuration 
 make test
 ```
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Magic, Netgen and KLayout (with its Python module), Python 3.11 with numpy, scipy and pytest, and GNU make. `make layout` draws the cells into `build/layout/`, and `make test` does that first. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, OpenVAF, Magic, Netgen and KLayout (with its Python module), Python 3.11 with numpy, scipy and pytest, and GNU make. `make layout` draws the cells into `build/layout/`, `make model` compiles the Verilog-A model into `build/model/`, and `make test` does both first. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Ports
 
@@ -134,6 +134,7 @@ Each bench in `benches/` is a plain ngspice deck that prints its figures as `nam
 | pattern | Manchester 1 then 0 at 100 kbps and -45 dBm | pattern |
 | loop | voltage injection at each servo's output, on the drawn leaf cells | servo_stability |
 | startup | 60 ms transient from a 100 us supply ramp | startup |
+| model | command bench `python3 -m bilowa_model.bench`: block runs, fits, then the Verilog-A chain | model_gain, model_chain_gain |
 
 Each drawn cell has a bench of its own in a configuration of kind analog, with its bias lines made by diode fixtures in the deck, so that only drawn cells are simulated:
 
@@ -148,6 +149,32 @@ The sensitivity is an estimate from .noise, because ngspice devices are silent i
 
 `make crossings` runs the short benches once, outside CI, at the crossings of the ranges (slow at 70 C, fast at 1.08 V and 70 C, each MOS corner with the opposite passives), the startup bench at slow and 70 C, and the wake bench at -20 dBm at typ. Its configuration is `crossings/crossings.toml`, and doc/crossings.md records the runs.
 
+## Behavioural model
+
+The Verilog-A model in `model/` has one module a block: the detector (responsivity, output pole, offset and noise), the gain stage with its servo (gain, output pole, servo highpass, the swing limit each way, the rate at which a limited output recovers, the servo's range and offset, and input noise, white and flicker), and the slicer (threshold, offset and delay). Its input is the available carrier power at the antenna port, in watts, so a transient needs no carrier. `make model` compiles it with OpenVAF.
+
+The model bench lists the cells that it simulates, and at each corner it runs these block benches in `benches/model/` on the same extracted cells and schematics as the other benches:
+
+| Deck | What is fitted |
+|---|---|
+| cascade.sp | each stage's gain, output pole and highpass corner, with the three stages in cascade as in the core |
+| stages.sp | each stage's input noise, servo range, servo offset, swing and recovery, one stage at a time |
+| detector.sp | det's rest offset, output pole and noise, and the responsivity from a -45 dBm tone through the match |
+| slicer.sp | the threshold X, the trip point and the delay at 10 mV overdrive |
+| chain.sp | the transistors' chain gain at 10 kHz, which the model is compared with |
+
+It then simulates the model's chain (`model/chain_ac.sp`, `model/chain_wake.sp`) and prints gain_error_db, the model's chain gain (gain_db), its sensitivity estimate from .noise and its recovery after a -40 dBm mark. The stages are fitted in cascade because stages 2 and 3 share vblf, and stage 2 gains 0.8 dB from the third stage's output that couples back into it.
+
+The model carries three sweeps that are too long for CI. Run `make model-samples` first, which runs the model bench over 30 mismatch samples at typ and slow through `sweeps/sweeps.toml` (about 250 CPU-minutes, 6 runs at once), then any of:
+
+| Target | Run |
+|---|---|
+| `make ber` | 1000 bits of 100 kbps Manchester at each power from -60 to -40 dBm in 2 dB steps, for the nominal run and each sample at typ and slow, with seeded noise referred to det |
+| `make false-wake` | 20 ms at rest with the same noise, typ and slow, toggles of the raw wake bit per second |
+| `make low-rate` | 10 kbps Manchester after 2 ms of marks and after 2 ms of spaces, at -45 dBm without noise, typ and the 30 samples at slow |
+
+doc/sweeps.md records each run. The noise is a seeded waveform read by XSPICE's filesource, with a density of white plus 1/f fitted to the block runs' .noise, because the model's own noise sources are silent in a transient.
+
 ## Sign-off status
 
 `signoff run signoff/bilowa.toml` judges every row on the extracted core, with the match, the slicer and the bias tree from their schematics, because they are not drawn. The configuration adds the rows gain_mismatch and band_low_mismatch to the locked rows. The planted faults are patches that signoff applies to a copy:
@@ -156,5 +183,6 @@ The sensitivity is an estimate from .noise, because ngspice devices are silent i
 |---|---|---|
 | tests/faults/servo_inputs_swapped.patch | the servo's input pair in ip/servo.sp and its labels in layout/servo.tcl, rebuilt by `make layout` | gain row (signoff/bilowa.toml) |
 | tests/faults/servo_mirror_via_missing.patch | one via of the servo mirror in layout/servo.tcl | LVS (signoff/servo.toml) |
+| tests/faults/detector_reference_halved.patch | the detector reference mirror in ip/bias.sp, which stays schematic, at half its fingers | model_chain_gain row (signoff/bilowa.toml) |
 
 The open items, with their reasons, are listed in `signoff/pending`. See `doc/design_review.rst` for the review findings and the runs that cover them, `doc/design-notes.md` for the design failures met so far, and `doc/ci-time.md` for the time a CI run takes.

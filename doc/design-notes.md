@@ -112,3 +112,12 @@ Met while drawing the detector, gain stage, servo and core in Magic from the kit
 - In the core, `findlabel` leaves the box where it was when a label is missing, so the script checks that the box moved. The first routing ran a1 and sl side by side on Metal4 (8.9 fF), which closed a positive loop over two inverting stages and peaked the fast corner by 1.4 dB near 200 kHz. The two routes are now apart.
 - A row in a configuration of kind analog fails while its bench simulates any cell from its schematic, so the block benches make their bias lines from diode fixtures in the deck.
 - The extracted core is flat, so a probe of a servo's tail reads `xdut.xcore.xservo1_tail`, not `xdut.xcore.xservo1.tail`.
+
+## Behavioural model
+
+The model bench (`python3 -m bilowa_model.bench`, listed as the bench `model`) fits the Verilog-A modules in model/ to block runs of the same cells at the same corner, and then simulates the model's chain. These failures were met while building it.
+
+- Each stage alone, driven from vref, gave 24.04 to 24.07 dB at typ, and the model's chain came out 1.16 dB under the transistors' 73.27 dB. In the receiver, stage 2 gives 24.88 dB, because stages 2 and 3 share vblf and the third output couples back into it through M2's gate capacitance, which raises stage 2's gain. The stage gains, poles and highpass corners are now taken from the three stages in cascade (benches/model/cascade.sp), and the error at typ is 0.14 dB. Noise, servo range, swing and recovery still come from stages driven one by one (benches/model/stages.sp).
+- The first recovery fit measured the time to return within 10 mV of rest up to the end of the record, which took in the next step, and the fit returned a slew rate of 9 V/s. The window now ends where the next step begins.
+- The servo's correction was held at its range limits by a conductance of 1e3 times the node capacitance. Against the servo's own drive this let the correction run 17 mV past the limit, so a 29 mV offset at det still looked held. The planted detector-reference fault showed it: the transistors' chain lost its gain and the model's did not. The conductance is now 1e6, and the model's chain gain then falls to about -227 dB under that fault.
+- The model recovers more slowly than the transistors. On the -40 dBm mark at typ the model's wake falls 3.7 us after the mark, and the wake bench's 2.48 us. Saved waveforms of both show why: the transistor stage 2 falls from its 315 mV peak quickly at first, because its diode load is in strong inversion there, while the model's rate-limited pole falls at a fixed rate until it is near rest. The model's slew is fitted to the time to come within 10 mV on a single stage, so it matches that time, but not the shape that the chain sees. Recovery has no row on the model. The bit-error and 10 kbps sweeps sample each chip at 90% of its length, so they are not affected at 100 kbps, but the model's own wake_low reads 0.06 at typ and up to 0.17 over the samples at slow.

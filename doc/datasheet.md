@@ -1,0 +1,260 @@
+# Bilowa datasheet
+
+Bilowa is the analog front end of a 2.4 GHz on-off-keyed wake-up receiver for the always-on domain of a sensor node, on IHP SG13G2. It takes the carrier from a 50 ohm antenna port and gives you a digital wake bit that is high while a mark is received. Manchester data from 10 to 100 kbps is meant to be decoded from that bit by a wake-pattern correlator, which is not part of this IP. The front end runs from one supply of 1.08 to 1.32 V between 0 and 70 C and needs one 100 nA bias current from the host. It draws 9.9 uW at typ.
+
+A lumped LC match with two external coils drives a PMOS square-law detector in subthreshold. Three common-source gain stages follow, each held at its operating point by its own offset servo (a five-transistor OTA in DC feedback), so the chain has no gain at DC and never saturates on offset. A continuous-time comparator slices the last stage's output against a replica threshold. Every block is hand-written SPICE on sg13_lv MOS, cap_cmim and rhigh.
+
+Unless a figure says otherwise, it comes from ngspice on the extracted layout of the drawn cells (the detector, the gain stage, the servo and the core that holds them), with the match, the slicer and the bias tree from their schematics, because these three are not drawn. No figure in this first cut comes from the behavioural model.
+
+## Block diagram
+
+```
+        external coils   |<---------------------------- drawn core ---------------------------->|
+ rfin --[ match ]-- rf --[ detector ]-- det --[ stage 1 ]-- a1 --[ stage 2 ]-- a2 --[ stage 3 ]-- sl --[ slicer ]-- wake
+                               |                servo 1            servo 2            servo 3               |
+ ibias --[ bias tree ]-- vbd --+   vref vbl vblf vbt vcl to the stages and servos               vth vbc ----+
+```
+
+| Cell | Drawn | Contents |
+|---|---|---|
+| match | no | series and shunt coils (off chip), bond pad, 5 pF MIM DC block |
+| detector | yes | 5 pF coupling cap, 20 kohm gate bias, PMOS detector at 2 uA, NMOS diode load, carrier filter |
+| gain_stage | yes | input device, PMOS source, seven-finger diode load (A0 of 35), injection sink on 300 kohm, output clamp |
+| servo | yes | PMOS-input OTA on a 7 nA tail, 45 pF integrating cap |
+| core | yes | the detector and three gain stages, each beside its servo |
+| slicer | no | PMOS-input comparator, second stage, starved inverters |
+| bias | no | mirror tree from ibias, vref and vth replicas, clamp gate, filtered stage bias |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rfin | input | 50 ohm antenna port, through the bond pad and the match |
+| wake | output | wake bit, CMOS level, high while a mark is received |
+| ibias | input | 100 nA from the host into the bias tree |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | supply | ground |
+
+The benches load wake with 10 fF. The output inverter is sized to drive about 13 fF in a few ns, so you should place the correlator's input close to the IP.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.08 | 1.2 | 1.32 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Host bias current into ibias | | 100 | | nA |
+| Carrier frequency | | 2.4 | | GHz |
+| Data rate, Manchester | 10 | | 100 | kbps |
+| Source impedance at rfin | | 50 | | ohm |
+
+The rows are judged at three corners, in which the passives follow the MOS corner. A row that names fewer corners, a temperature list or mismatch samples says so in the table below.
+
+| Corner | MOS | Supply | Temperature | Resistors, capacitors, HBT |
+|---|---|---|---|---|
+| typ | tt | 1.2 V | 27 C | typical |
+| slow | ss | 1.08 V | 0 C | worst case (wcs) |
+| fast | ff | 1.32 V | 70 C | best case (bcs) |
+
+The corners between these ends (for example slow MOS at 70 C) were run once on commit 5c7304c, and doc/crossings.md records them. Every figure met its row there, with the least margin on S11 at slow and 70 C (-14.1 dB) and on the gain with fast MOS and slow passives (67.9 dB).
+
+## Electrical characteristics
+
+The rows below are those of signoff/bilowa.limits.toml and signoff/bilowa.toml, with the figure that `signoff` judges each row on.
+
+<!-- rows: written by doc/datasheet_tables.py -->
+
+Figures from the clean-clone CI run of commit 3fb6a23 on 2026-12-23. Every bench simulates the extracted layout of the drawn cells, and the match, the slicer and the bias tree from their schematics, because they are not drawn. A corner's figure is the worst of the values listed under Taken over. A blank cell is a corner at which the row is not judged.
+
+| Row | Figure | Limit | typ | slow | fast | Taken over | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| power (uW) | power.power_uw | at most 12 | 9.914 |  |  | one run | extracted core | met |
+| power_stretch (uW) | power.power_uw | at most 6 | 9.914 (unmet) |  |  | one run | extracted core | unmet, stretch |
+| gain (dB) | ac.gain_db | at least 66 | 73.27 | 75.13 | 69.35 | one run | extracted core | met |
+| band_low (kHz) | ac.f_low_khz | at most 3 | 1.459 | 1.213 | 1.603 | one run | extracted core | met |
+| band_high (kHz) | ac.f_high_khz | at least 120 | 204.6 | 188.7 | 234.1 | one run | extracted core | met |
+| sensitivity (dBm) | sens.sensitivity_dbm | at most -45 | -51.47 | -52.48 | -50.05 | one run | extracted core | met |
+| sensitivity_stretch (dBm) | sens.sensitivity_dbm | at most -52 | -51.47 (unmet) | -52.48 | -50.05 (unmet) | one run | extracted core | unmet, stretch |
+| s11 (dB) | s11.s11_db | at most -8 | -35.7 | -23.53 | -27.04 | one run | extracted core | met |
+| slicer_offset (mV) | offset.slicer_offset_mv | at most 40 |  | 31.9 |  | 30 mismatch samples at 0 and 70 C | extracted core | met |
+| wake_high | wake.high_frac | at least 0.9 | 1 | 1 | 0.9998 | one run | extracted core | met |
+| wake_low | wake.low_frac | at most 0.1 | 1.154e-06 | 1.554e-07 | 9.268e-06 | one run | extracted core | met |
+| pattern | pattern.chip_margin | at least 0.9 | 1 |  |  | one run | extracted core | met |
+| servo_stability (deg) | loop.pm_deg | at least 45 | 89.61 | 89.68 | 89.51 | 3 loops | extracted leaf cells | met |
+| startup (ms) | startup.settle_ms | at most 50 | 7.323 | 11.16 | 4.347 | one run | extracted core | met |
+| model_gain (dB) | model.gain_error_db | at most 1.5 | not run | not run | not run |  |  | not run |
+| gain_mismatch (dB) | ac.gain_db | at least 66 |  | 70.09 | 67.79 | 30 mismatch samples at 0 and 70 C | extracted core | met |
+| band_low_mismatch (kHz) | ac.f_low_khz | at most 3 |  | 1.287 | 2.145 | 30 mismatch samples at 0 and 70 C | extracted core | met |
+
+<!-- end of rows -->
+
+The sensitivity is an estimate from .noise, because ngspice devices make no noise in a transient. It is 6.2 times the rms noise at sl from 100 Hz to 1 MHz, referred back to det by the 10 kHz chain gain and divided by the detector responsivity from a short tone.
+
+## Power by block
+
+<!-- power: written by doc/datasheet_tables.py -->
+
+Idle supply power in uW from `signoff sim datasheet/datasheet.toml power_blocks` on commit faec52a. This deck places the drawn leaf cells (extracted) with the slicer and the bias tree from their schematics, each on its own supply ammeter, and not the drawn core. The share is at typ.
+
+| Block | Cell | typ | slow | fast | Share |
+|---|---|---|---|---|---|
+| Detector | detector | 2.445 | 2.000 | 2.933 | 24.7% |
+| Gain stage 1 | gain_stage | 1.577 | 1.291 | 1.889 | 15.9% |
+| Gain stage 2 | gain_stage | 1.566 | 1.285 | 1.869 | 15.8% |
+| Gain stage 3 | gain_stage | 1.566 | 1.285 | 1.869 | 15.8% |
+| Servo 1 | servo | 0.009 | 0.007 | 0.010 | 0.1% |
+| Servo 2 | servo | 0.009 | 0.007 | 0.010 | 0.1% |
+| Servo 3 | servo | 0.009 | 0.007 | 0.010 | 0.1% |
+| Slicer | slicer | 0.333 | 0.272 | 0.408 | 3.4% |
+| Bias tree, 100 nA host current included | bias | 2.401 | 1.984 | 2.857 | 24.2% |
+| Sum of the blocks | | 9.914 | 8.138 | 11.856 | 100% |
+| Supply source | | 9.914 | 8.138 | 11.856 | |
+
+The power bench on the drawn core gives 9.914 uW at typ in the clean-clone CI run of commit 3fb6a23 on 2026-12-23, and the sum of the blocks differs from it by +0.00%.
+
+<!-- end of power -->
+
+The detector and the bias tree take about half of the supply, and each gain stage about a sixth. A servo draws only its 7 nA tail. The power row is judged at typ alone, so note that the fast corner comes within 0.2 uW of the 12 uW limit, and the crossing with fast MOS and slow passives at 1.32 V and 70 C draws 11.8 uW (doc/crossings.md).
+
+## Noise
+
+The noise figures below come from the sens bench of the clean-clone CI run of commit 3fb6a23 on 2026-12-23, on the extracted core.
+
+| Figure | typ | slow | fast | Unit |
+|---|---|---|---|---|
+| rms noise at sl, 100 Hz to 1 MHz | 247.0 | 279.5 | 182.5 | mV |
+| the same, referred to det | 53.6 | 48.9 | 62.2 | uV |
+| chain gain at 10 kHz | 4609 | 5710 | 2935 | V/V |
+| detector responsivity | 46.6 | 53.7 | 39.0 | kV/W |
+| rest offset of sl above vth (X) | 24.3 | 24.2 | 26.1 | mV |
+| sensitivity estimate | -51.5 | -52.5 | -50.1 | dBm |
+
+The contributors were split with a noise deck on the schematic at typ, in which the noise at sl was 264 mV in all (59.6 uV referred to det). The largest shares were these:
+
+| Device | Share |
+|---|---|
+| bias XMn0, the host input diode, channel noise | 33% |
+| bias XMp2, the vbd reference diode | 21% |
+| detector XMd, the detector device | 12% |
+| bias XMn0, gate current noise | 9% |
+| stage 1 M1 | 8% |
+| stage 1 M2 | 7% |
+| bias XMn2, the vbd mirror | 5% |
+| detector XRb, the gate bias resistor | 4% |
+| detector XMl, the diode load | 4% |
+
+The host diode reaches the detector through XMn2, which mirrors ibias seven times over into the vbd diode, so the noise on your bias current matters as well. An RC on XMn2's gate lowered the total only from 247 to 232 mV, because its corner lay inside the band, and it was not kept (doc/design-notes.md).
+
+Note that the raw wake bit is not quiet at rest. The rest offset X is about a tenth of the rms noise at sl, so the bit toggles on noise without a carrier. The correlator that follows must reject these false wakes.
+
+## Wake and recovery
+
+The wake bench sends one 100 kbps Manchester bit from the operating point, a 5 us mark then a 5 us space of the 2.4 GHz carrier with 50 ns edges. The delay runs from the middle of the rising edge to wake high, and the recovery from the middle of the falling edge to wake low.
+
+| Input | Corner | Delay (us) | Recovery (us) | Detector step (mV) | Run |
+|---|---|---|---|---|---|
+| -40 dBm | typ | 0.226 | 2.48 | 4.49 | wake bench, CI run of commit 3fb6a23, extracted core |
+| -40 dBm | slow | 0.236 | 2.67 | 5.16 | wake bench, CI run of commit 3fb6a23, extracted core |
+| -40 dBm | fast | 0.242 | 2.27 | 3.74 | wake bench, CI run of commit 3fb6a23, extracted core |
+| -20 dBm | typ | | 2.42 | 10.1 | wake bench at -20 dBm, `make crossings` on commit 5c7304c, extracted core |
+
+At -20 dBm stage 1's output falls 234 mV below rest and a2 rises 362 mV, yet the chain still recovers a little faster than at -40 dBm. The detector's gate returns to rest within the space, and 3 us after the mark det lies within 0.4 uV of its rest level at every corner.
+
+![Wake bench at slow](wake_slow.png)
+
+The plot is drawn by doc/plot_wake.py from the wake_slow bench of datasheet/datasheet.toml at slow on the extracted core, with the match, the slicer and the bias tree from their schematics. The bench has the stimulus of benches/wake.sp and samples wake, sl, vth and det every 10 ns. The shaded span is the mark, and the dotted line marks wake low. The run on commit faec52a gives a delay of 0.236 us and a recovery of 2.67 us, as the wake bench of the CI run does at slow.
+
+After the mark, sl does not stop at its rest level. It climbs past vth and ends the space 175 mV above it (24 mV at rest), and is still settling. A mark that follows within the space must therefore pull sl farther than from rest before wake rises. The bench was not run on a second mark.
+
+## RF input
+
+The match is a shunt coil at the pad and a series coil to the detector's coupling cap. Both coils are off chip. In the netlist each is an ideal inductor with a series resistor that gives a Q of 15 at 2.4 GHz, so the loss is right only near the carrier. No self-resonance is modelled, and the match assumes coils whose self-resonance lies well above 2.4 GHz.
+
+| Element | Value | Series R | Q at 2.4 GHz | Where |
+|---|---|---|---|---|
+| Lsh, shunt coil at rfin | 4.8 nH | 4.83 ohm | 15 | off chip |
+| Csh, DC block below Lsh | 5 pF (57.7 um square MIM) | | | on chip |
+| Lser, series coil from rfin to rf | 23.9 nH | 24.03 ohm | 15 | off chip |
+| bond pad | 60 fF estimate | | | on chip |
+| wire load on rf | 20 fF estimate | | | on chip |
+
+The series coil is just short of resonating the 152 fF input of the extracted core, and the shunt coil cancels the pad and the capacitive rest of the series arm. The coils were sized on the extracted core with `python3 sizing/match.py --detector build/extracted/core.spice`. If your coils differ in value, Q or self-resonance, resize them the same way.
+
+![S11 against frequency](s11.png)
+
+| Corner | S11 at 2.4 GHz (dB) | Least S11 | Band below -8 dB (GHz) |
+|---|---|---|---|
+| typ | -35.7 | -39.5 dB at 2.402 GHz | 2.307 to 2.498 |
+| slow | -23.5 | -27.2 dB at 2.410 GHz | 2.317 to 2.504 |
+| fast | -27.0 | -27.4 dB at 2.402 GHz | 2.304 to 2.501 |
+
+The plot and the table come from the s11_sweep bench of datasheet/datasheet.toml on commit faec52a (doc/plot_s11.py), on the extracted core with the match from its schematic. S11 at 2.4 GHz agrees with the s11 row of the CI run.
+
+## Chain gain
+
+![Chain gain at the three corners](chain_gain.png)
+
+The plot is drawn by doc/plot_gain.py (`make plots`) from the ac bench at each corner on the extracted core, as the ratio v(sl)/v(det). The dotted lines mark the 66 dB gain row and the 3 kHz and 120 kHz band rows.
+
+## Area
+
+<!-- area: written by doc/datasheet_tables.py -->
+
+Drawn areas from the cell configurations' reports in the clean-clone CI run of commit 3fb6a23 on 2026-12-23. The device estimate counts MIM caps and rhigh at w times l and every MOS at w times l plus 10 um2, with 10 um2 on each resistor as well.
+
+| Cell | Drawn (um2) | In the core | Device estimate (um2) | Drawn over estimate |
+|---|---|---|---|---|
+| detector | 8152 | 1 | 4099 | 1.99 |
+| gain_stage | 886 | 3 | 293 | 3.02 |
+| servo | 32257 | 3 | 30167 | 1.07 |
+| core | 140978 | | 107580 in its leaf cells | 1.31 over its leaf cells |
+
+The bias tree and the slicer are not drawn. Their estimate is the device area times a routing factor of 2, which lies between the drawn servo and detector above once the core's own overhead is added.
+
+| Cell | MIM (um2) | MOS (um2) | rhigh (um2) | Devices | Estimate (um2) |
+|---|---|---|---|---|---|
+| bias | 14328 | 812 | 3440 | 19 | 37160 |
+| slicer | 900 | 360 | 0 | 23 | 2520 |
+
+| Whole core | Area |
+|---|---|
+| drawn core | 140978 um2 |
+| drawn core, bias tree and slicer | 180658 um2 (0.181 mm2), estimate |
+
+<!-- end of area -->
+
+The match's 5 pF DC-block cap (3329 um2 of MIM) and the bond pad are not in these figures.
+
+![Drawn core](core.png)
+
+The picture is drawn from build/layout/core.gds by doc/plot_core.py. The three servos and the detector sit in a 2 x 2 grid, and the three stages are stacked beside the detector. Every port is brought to the left edge.
+
+## Behavioural model
+
+This section is filled from the model's runs (model_gain at each corner).
+
+## Bit-error rate and sensitivity
+
+This section is filled from the model's runs (bit-error rate against input power, with the sensitivity estimate beside it).
+
+## Idle false-wake rate
+
+This section is filled from the model's runs.
+
+## 10 kbps
+
+This section is filled from the model's runs.
+
+## Regenerating this datasheet
+
+Run these from the project's root. The wake plot's simulation takes about 35 minutes on one core, and `--reuse` redraws it from the last run.
+
+```
+signoff sim datasheet/datasheet.toml power_blocks --samples 0 --out build/datasheet/power
+python3 doc/datasheet_tables.py --values CI_RUN/bilowa/spec/values.csv --reports CI_RUN \
+    --run "the clean-clone CI run of commit 3fb6a23 on 2026-12-23" --power build/datasheet/power
+python3 doc/plot_s11.py
+python3 doc/plot_wake.py
+```
+
+CI_RUN is the build/signoff folder of a CI run (`CI=true bash .ci/run`).
