@@ -185,4 +185,4 @@ doc/sweeps.md records each run. The noise is a seeded waveform read by XSPICE's 
 | tests/faults/servo_mirror_via_missing.patch | one via of the servo mirror in layout/servo.tcl | LVS (signoff/servo.toml) |
 | tests/faults/detector_reference_halved.patch | the detector reference mirror in ip/bias.sp, which stays schematic, at half its fingers | model_chain_gain row (signoff/bilowa.toml) |
 
-The open items, with their reasons, are listed in `signoff/pending`. See `doc/design_review.rst` for the review findings and the runs that cover them, `doc/design-notes.md` for the design failures met so far, and `doc/ci-time.md` for the time a CI run takes.
+The open items, with their reasons, are listed in `signoff/pending`. `doc/datasheet.md` is the IP's datasheet, and `doc/sweeps.md` records the model's sweeps. See `doc/design_review.rst` for the review findings and the runs that cover them, `doc/design-notes.md` for the design failures met so far, and `doc/ci-time.md` for the time a CI run takes.

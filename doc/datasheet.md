@@ -4,7 +4,7 @@ Bilowa is the analog front end of a 2.4 GHz on-off-keyed wake-up receiver for th
 
 A lumped LC match with two external coils drives a PMOS square-law detector in subthreshold. Three common-source gain stages follow, each held at its operating point by its own offset servo (a five-transistor OTA in DC feedback), so the chain has no gain at DC and never saturates on offset. A continuous-time comparator slices the last stage's output against a replica threshold. Every block is hand-written SPICE on sg13_lv MOS, cap_cmim and rhigh.
 
-Unless a figure says otherwise, it comes from ngspice on the extracted layout of the drawn cells (the detector, the gain stage, the servo and the core that holds them), with the match, the slicer and the bias tree from their schematics, because these three are not drawn. No figure in this first cut comes from the behavioural model.
+Unless a figure says otherwise, it comes from ngspice on the extracted layout of the drawn cells (the detector, the gain stage, the servo and the core that holds them), with the match, the slicer and the bias tree from their schematics, because these three are not drawn. The last four sections come from the behavioural model, and say so.
 
 ## Block diagram
 
@@ -231,19 +231,31 @@ The picture is drawn from build/layout/core.gds by doc/plot_core.py. The three s
 
 ## Behavioural model
 
-This section is filled from the model's runs (model_gain at each corner).
+The Verilog-A model in model/ has one module for the detector, one for a gain stage with its servo and one for the slicer. Its input is the available carrier power in watts, so you can simulate long bit streams without a carrier. The model bench fits it at each corner to block runs of the same extracted cells and schematics that the other benches use, and compares its chain gain at 10 kHz with the transistors' (rows model_gain and model_chain_gain in the table above). The README describes the block runs.
+
+The model agrees with the transistors on gain and band. It is less exact elsewhere, and you should read its other figures with that in mind:
+
+| Figure at typ | Model | Transistors |
+|---|---|---|
+| rms noise at sl, 100 Hz to 1 MHz | 291 mV | 247 mV |
+| sensitivity estimate from .noise | -50.7 dBm | -51.5 dBm |
+| recovery after a -40 dBm mark | 3.7 us | 2.48 us |
+
+The model figures come from the nominal typ run of `make model-samples` on commit 0b5f9c6, and the transistor figures from the sens and wake benches in the clean-clone CI run of commit 3fb6a23. The model recovers more slowly because its stage output falls at a fitted fixed rate, where the transistor stage falls fast at first while its diode load is in strong inversion. doc/design-notes.md has the details.
 
 ## Bit-error rate and sensitivity
 
-This section is filled from the model's runs (bit-error rate against input power, with the sensitivity estimate beside it).
+On the model with seeded noise, 100 kbps Manchester meets a bit-error rate of 1e-3 at -48 dBm in the nominal runs at typ and slow. Over 30 mismatch samples the worst needs -46 dBm at typ and -48 dBm at slow. Every run meets 1e-3 at -45 dBm. The figures are on a 2 dB grid with 1000 bits a point and err high. Beside them, the sensitivity row's .noise estimate on the extracted core is -51.5 dBm at typ and -52.5 dBm at slow, so the estimate is 2 to 5 dB optimistic against counted errors. doc/sweeps.md records the runs.
+
+![Bit-error rate against input power](ber.png)
 
 ## Idle false-wake rate
 
-This section is filled from the model's runs.
+With no carrier, the raw wake bit toggles about 197,000 times a second at typ and 176,000 at slow (model, `make false-wake`, 20 ms of model time, doc/sweeps.md). The rms noise at sl is about ten times the rest offset X, so the raw bit cannot be used as a wake signal on its own. A wake-pattern correlator after this IP must reject these toggles.
 
 ## 10 kbps
 
-This section is filled from the model's runs.
+At 10 kbps and -45 dBm without noise (model, `make low-rate`), a 100 us space after 2 ms of marks reads correctly at typ and in all 30 mismatch samples at slow. At typ the first data chip that continues the 2 ms mark reads as a space, so one bit is lost after a long carrier. At slow every chip of every sample reads correctly. doc/sweeps.md records the runs.
 
 ## Regenerating this datasheet
 
@@ -255,6 +267,8 @@ python3 doc/datasheet_tables.py --values CI_RUN/bilowa/spec/values.csv --reports
     --run "the clean-clone CI run of commit 3fb6a23 on 2026-12-23" --power build/datasheet/power
 python3 doc/plot_s11.py
 python3 doc/plot_wake.py
+make model-samples ber false-wake low-rate
+python3 doc/plot_ber.py
 ```
 
 CI_RUN is the build/signoff folder of a CI run (`CI=true bash .ci/run`).
