@@ -33,3 +33,7 @@ The servo bench was also changed after this run, to measure the offset at each c
 ## Second clean-clone run
 
 Commit 3fb6a23, which carries the shorter sens tone, the loop bench's wiring, the servo bench's rest point and the crossings fix, was run the same way. It ended with exit code 0 after 3,771 s of wall time and 12,573 s (210 CPU-minutes) of user plus sys time. signoff/bilowa.toml ended `SIGNOFF OPEN`, open only on model_gain, with both faults caught, and the four cell configurations ended `SIGNOFF PASS`. The README tables still come from the first run.
+
+## Third clean-clone run
+
+Commit 208f10f, which adds the model bench and the detector-reference fault, was run the same way. It ended with exit code 0 after 3,837 s of wall time. The CPU time was not measured in this run. signoff/bilowa.toml ended `SIGNOFF PASS`, with model_gain at 0.14, 0.37 and 0.05 dB at typ, slow and fast and both faults caught (faults check 198 s). The four cell configurations ended `SIGNOFF PASS`. The README and datasheet tables still come from the run of commit 3fb6a23.
