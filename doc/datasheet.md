@@ -245,7 +245,7 @@ The model figures come from the nominal typ run of `make model-samples` on commi
 
 ## Bit-error rate and sensitivity
 
-On the model with seeded noise, 100 kbps Manchester meets a bit-error rate of 1e-3 at -48 dBm in the nominal runs at typ and slow. Over 30 mismatch samples the worst needs -46 dBm at typ and -48 dBm at slow. Every run meets 1e-3 at -45 dBm. The figures are on a 2 dB grid with 1000 bits a point and err high. Beside them, the sensitivity row's .noise estimate on the extracted core is -51.5 dBm at typ and -52.5 dBm at slow, so the estimate is 2 to 5 dB optimistic against counted errors. doc/sweeps.md records the runs.
+On the model with seeded noise, 100 kbps Manchester meets a bit-error rate of 1e-3 at -48 dBm in the nominal runs at typ and slow. Over 30 mismatch samples the worst needs -46 dBm at typ and -48 dBm at slow. No run makes an error from -46 dBm upwards. The figures are on a 2 dB grid with 1000 bits a point and err high. Beside them, the sensitivity row's .noise estimate on the extracted core is -51.5 dBm at typ and -52.5 dBm at slow, so the estimate is 2 to 5 dB optimistic against counted errors. doc/sweeps.md records the runs.
 
 ![Bit-error rate against input power](ber.png)
 
