@@ -24,7 +24,7 @@ Rates of the nominal runs and the worst samples, from -60 dBm upwards:
 | slow | 0.572 | 0.414 | 0.204 | 0.067 | 0.002 | 0.001 | 0 | 0 | 0 | 0 | 0 |
 | slow sample 8 | 0.590 | 0.442 | 0.237 | 0.059 | 0.002 | 0.001 | 0 | 0 | 0 | 0 | 0 |
 
-No run makes an error from -46 dBm upwards, so every run meets 1e-3 at -45 dBm on this grid. The power for 1e-3 lies 2 to 5 dB above the .noise estimates. The 6.2-sigma rule assumes a threshold midway between the levels, while the slicer's threshold sits a fixed 24 mV below rest. Some samples also show a single error at -48 or -46 dBm after a clean point below it. These are isolated errors, which fit a raw wake bit that chatters on noise during spaces (see the false-wake run). build/sweeps/ber.json holds every rate of every run.
+No run makes an error from -46 dBm upwards, so every run meets 1e-3 at -45 dBm on this grid. The power for 1e-3 lies 2 to 5 dB above the .noise estimates. The 6.2-sigma rule assumes a threshold midway between the levels, while the slicer's threshold sits a fixed 24 mV below rest. Some samples also show a single error at -48 dBm after a clean point at -50 dBm. These are isolated errors, which fit a raw wake bit that chatters on noise during spaces (see the false-wake run). build/sweeps/ber.json holds every rate of every run.
 
 ![Bit-error rate](ber.png)
 
