@@ -1,6 +1,10 @@
 # Bilowa
 
-PYTHON ?= python3
+# Python tools run from the virtual environment that .ci/install makes, and so do the
+# python3 commands that signoff starts for the benches.
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
+PYTHON ?= $(VENV)/bin/python3
 SIGNOFF ?= signoff
 RUN ?= the last `signoff run signoff/bilowa.toml`
 CONFIGS := $(wildcard signoff/*.toml)
