@@ -3,7 +3,7 @@ Bilowa detector step on a -45 dBm tone
 .include ip/match.sp
 
 * match and detector
-Xmatch rfin rf vss match
+Xmatch rfin rf vdd vss match
 Xdet rf det vbd vdd vss detector
 
 * vbd from the reference diode of the bias tree, with the tree's mirror as a current source

@@ -2,7 +2,7 @@ Bilowa offset servo loop gain, one probe a loop
 
 * receiver as in the core, with each servo loop broken at its vs by a probe
 * The leaf cells are extracted, and the core's own wiring is estimated below.
-Xmatch rfin rf vss match
+Xmatch rfin rf vdd vss match
 Xdet rf det vbd vdd vss detector
 Xstage1 det a1 vsi1 vbl vcl vdd vss gain_stage
 Xservo1 a1 vref vso1 vbt vdd vss servo

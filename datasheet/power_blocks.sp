@@ -2,7 +2,7 @@ Bilowa idle supply power by block
 
 * receiver as in bilowa, each leaf cell on its own supply ammeter
 * The leaf cells are extracted, and the core's own wiring is estimated below.
-Xmatch rfin rf vss match
+Xmatch rfin rf vdd vss match
 Xdet rf det vbd vdd_det vss detector
 Xstage1 det a1 vs1 vbl vcl vdd_stage1 vss gain_stage
 Xservo1 a1 vref vs1 vbt vdd_servo1 vss servo

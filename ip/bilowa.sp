@@ -3,7 +3,7 @@
 .subckt bilowa rfin wake ibias vdd vss
 
 * RF input and baseband chain
-Xmatch rfin rf vss match
+Xmatch rfin rf vdd vss match
 Xcore rf det a1 a2 sl vbd vref vbl vblf vbt vcl vdd vss core
 
 * decision

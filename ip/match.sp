@@ -1,23 +1,27 @@
 * Bilowa input match
 
-.subckt match rfin rf vss
+.subckt match rfin rf vdd vss
 
 * bond pad
 Xpad rfin bondpad
 * the kit pad cell has no capacitance, 60 fF is the estimate for an 80 um TopMetal2 pad
 Cpad rfin vss 60f
 
-* shunt coil at the pad, R for Q = 15 at 2.4 GHz
-* 4.8 nH cancels the pad and the capacitive rest of the series arm, which lifts its real part to 50 ohm
-Lsh rfin sh1 4.8n
-Rsh sh1 sh2 4.83
-* 5 pF DC block keeps the shunt coil off the 10 kHz test path. At +-10 % it moves the branch by 1.3 ohm only.
-XCsh sh2 vss cap_cmim w=57.7u l=57.7u
+* DC block at the pad, 5 pF with its bottom plate on the pad side
+* The antenna side stays at ground, and the rest of the match sits at vdd.
+XCblk rfin sh1 cap_cmim w=57.7u l=57.7u
+Cw_blk rfin vss 33f
+
+* shunt coil to vdd, R for Q = 15 at 2.4 GHz
+* Returning the coil to vdd ties rf, and with it the coupling cap's far side, to the supply
+* at baseband. The detector gate then follows its source through both of its paths, so supply
+* ripple reaches det only through the vbd reference.
+Lsh sh1 sh2 2.9n
+Rsh sh2 vdd 2.92
 
 * series coil, R for Q = 15 at 2.4 GHz
-* 23.9 nH is just short of resonating the 152 fF input of the extracted core, and the coil carries baseband to the gate
-Lser rfin ser1 23.9n
-Rser ser1 rf 24.03
+Lser sh1 ser1 23.7n
+Rser ser1 rf 23.83
 
 * estimated wire load on rf
 Cw_rf rf vss 20f

@@ -26,6 +26,7 @@ GAIN_TARGET = 7.0
 C_PAD = 60e-15
 C_WIRE_RF = 20e-15
 C_BLOCK = 5e-12
+C_BLOCK_PLATE = 33e-15
 CMIM_DENSITY = 1.5e-3  # F/m^2
 CMIM_R = 55e-3
 
@@ -93,11 +94,12 @@ def cmim(capacitance):
 def network(l_series, l_shunt, y_detector, gate, cap_scale):
     y_rf = y_detector + 1j * OMEGA * C_WIRE_RF
     z_branch = coil(l_series) + 1 / y_rf
-    z_shunt = coil(l_shunt) + cmim(C_BLOCK * cap_scale)
-    y_in = 1 / z_branch + 1 / z_shunt + 1j * OMEGA * C_PAD
+    z_node = 1 / (1 / z_branch + 1 / coil(l_shunt))
+    z_pad = cmim(C_BLOCK * cap_scale) + z_node
+    y_in = 1 / z_pad + 1j * OMEGA * (C_PAD + C_BLOCK_PLATE)
     z_in = 1 / y_in
     gamma = (z_in - Z0) / (z_in + Z0)
-    gate_over_port = abs(gate * (1 / y_rf) / z_branch)
+    gate_over_port = abs(gate * (1 / y_rf) / z_branch * z_node / z_pad)
     gate_over_incident = abs(1 + gamma) * gate_over_port
     return gamma, gate_over_port, gate_over_incident
 
@@ -137,14 +139,13 @@ def main():
             gamma = network(values[0] * 1e-9, values[1] * 1e-9, y_detector, gate, 1.0)[0]
             return [gamma.real, gamma.imag]
 
-        # start from the lossless L-section: the series arm is left slightly capacitive,
-        # and the shunt coil tunes that out at the pad
+        # start from the lossless L-section, with the shunt coil at the node behind the DC block
         z_load = 1 / (y_detector + 1j * OMEGA * C_WIRE_RF)
         r_branch = z_load.real + (-z_load.imag) / COIL_Q
         x_branch = -np.sqrt(r_branch * (Z0 - r_branch))
         l_series_guess = (x_branch - z_load.imag) / OMEGA
-        b_shunt = (1 / complex(r_branch, x_branch)).imag + OMEGA * C_PAD
-        l_shunt_guess = (1 / b_shunt + 1 / (OMEGA * C_BLOCK)) / OMEGA
+        b_shunt = (1 / complex(r_branch, x_branch)).imag
+        l_shunt_guess = 1 / b_shunt / OMEGA
         found = fsolve(residual, [l_series_guess * 1e9, l_shunt_guess * 1e9])
         return found, network(found[0] * 1e-9, found[1] * 1e-9, y_detector, gate, 1.0)[2]
 
@@ -177,7 +178,7 @@ def main():
     print("\nnetlist values")
     print(f"  Lser = {l_series * 1e9:.1f} nH, Rser = {OMEGA * l_series / COIL_Q:.2f} ohm")
     print(f"  Lsh  = {l_shunt * 1e9:.1f} nH, Rsh  = {OMEGA * l_shunt / COIL_Q:.2f} ohm")
-    print(f"  XCsh = cap_cmim w=l={side:.1f}u ({C_BLOCK * 1e12:.1f} pF)")
+    print(f"  XCblk = cap_cmim w=l={side:.1f}u ({C_BLOCK * 1e12:.1f} pF)")
     print(f"  Cpad = {C_PAD * 1e15:.0f} fF, Cw_rf = {C_WIRE_RF * 1e15:.0f} fF")
 
     # predict S11 and gain

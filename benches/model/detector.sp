@@ -14,7 +14,7 @@ Vss vss 0 0
 Venv env 0 pwl(0 0 0.1u 0 0.15u 3.557m)
 Bsrc src 0 v = v(env)*sin(2*3.14159265358979*2.4e9*time)
 Rs src rfin 50
-Xmatch rfin rf vss match
+Xmatch rfin rf vdd vss match
 Xdet rf det vbd vdd vss detector
 Xstage1 det a1 vs1 vbl vcl vdd vss gain_stage
 Xservo1 a1 vref vs1 vbt vdd vss servo
