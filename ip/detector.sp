@@ -11,7 +11,7 @@ XCc g rf cap_cmim w=57.7u l=57.7u
 * the bias path bleeds that charge off during the mark. The same step comes back negative when
 * the mark ends and must die within the space, so Cc times 20 kohm and the vbd diode's 35 kohm
 * is kept near 0.3 us.
-XRb vbd g vss rhigh w=0.5u l=6.8u
+XRb vbd g vss rhigh w=0.5u l=13.6u
 
 * square-law PMOS, four fingers of the vbd reference diode, twice its current
 XMd det g vdd vdd sg13_lv_pmos w=20u l=1u ng=4

@@ -16,8 +16,8 @@ Cw_blk rfin vss 33f
 * Returning the coil to vdd ties rf, and with it the coupling cap's far side, to the supply
 * at baseband. The detector gate then follows its source through both of its paths, so supply
 * ripple reaches det only through the vbd reference.
-Lsh sh1 sh2 2.9n
-Rsh sh2 vdd 2.92
+Lsh sh1 sh2 2.7n
+Rsh sh2 vdd 2.71
 
 * series coil, R for Q = 15 at 2.4 GHz
 Lser sh1 ser1 23.7n

@@ -5,7 +5,7 @@ set coupling_w 57.7
 set coupling_l 57.7
 set coupling_split 2
 set bias_w 0.5
-set bias_l 6.8
+set bias_l 13.6
 set detector_w 20
 set detector_l 1
 set detector_fingers 4
