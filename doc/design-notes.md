@@ -94,6 +94,25 @@ The top three contributors are the host input diode, the vbd diode and the detec
 
 An RC of 10 Mohm and 5 pF on XMn2's gate was tried. It lowered the total only from 247 mV to 232 mV, because its corner is at 3.2 kHz, inside the band, and the resistor's own noise replaced two thirds of what it removed. The same holds for the older vblf filter, which breaks the loop through the shared source bias but filters little noise. A filter that works needs its corner below about 300 Hz (for example 20 Mohm and 30 pF, near 0.02 mm2 of MIM and 14 mm of rhigh), and was not taken. The sensitivity estimate meets its row with about 7 dB to spare.
 
+## Bias noise out of the band
+
+The sens bench on the extracted core gave -51.5, -52.5 and -50.1 dBm at typ, slow and fast, which missed the -52 dBm stretch row at typ and fast. The noise split (datasheet/noise_split.sp, schematic, typ) put 33% of the noise at sl in the host input diode XMn0, 21% in the vbd reference diode XMp2 (half of it flicker), 12% in the detector and 5% in the vbd mirror XMn2. The host diode reaches vbd through XMn2, which mirrors ibias seven times over. The sensitivity estimate is linear in the noise voltage, because the detector is square law, so halving the noise gains 3 dB.
+
+Each attempt below was judged with the noise split bench on the extracted core (noise at sl), then with the sens bench at the three corners.
+
+1. An RC on the whole NMOS mirror gate line, between XMn0 and the mirror gates, which carries only gate current. With 18 Mohm of rhigh (four 1.7 mm segments) and 22 pF, XMn0 left the split, and the noise at sl fell from 247 to 202 mV at typ and to 149 mV at fast. Doubling the resistor or using 59 pF moved it by less than 0.5%, so the smaller filter was kept. The gate current drops 0.26 mV across it at typ and 0.35 mV at fast (op point, schematic bias), under 1% of mirror current.
+2. XMp2 at 2 um against 1 um, at the detector's W/L. The noise at sl fell to 182 mV at typ and 129 mV at fast. At 3 um it fell to 177 and 125 mV, and the sens figures moved by less than 0.1 dB, so 2 um was kept to stay closer to the detector's own length. With attempts 1 and 2 the sens bench gave -52.9, -53.8 and -51.4 dBm.
+3. Stage 1's source bias filter went from 5 pF to 20 pF, because its two rhigh segments made 7% of the noise at fast. The noise at sl fell another 4%.
+4. The detector's gate resistor went from 20 to 40 kohm. It is the gate's main RF loss, and the responsivity rose from 49.8 to 53.7 kV/W at typ and from 41.7 to 46.5 kV/W at fast (sens bench). The gate's return after a mark then has a time constant near 0.4 us instead of 0.3 us. The sens bench gave -53.3, -54.1 and -52.0 dBm at typ, slow and fast.
+
+So the -52 dBm stretch row is met at every corner, but only by 0.04 dB at fast, and the -53 dBm aim is missed at fast. What is left at fast (noise split, schematic) is the vbd diode (21%, two thirds white), the detector (18%), stage 1's M1 and M2 (27%) and the vbd mirror (9.5%), all shot or channel noise of devices that carry the signal's own bias. Lowering them needs more current in the detector and its reference, or a lower gm/Id in stage 1's M2, which is drawn. Neither was tried here.
+
+## Supply ripple through the detector gate
+
+The new supply-rejection bench (benches/psr.sp, extracted core) gave 7 dB at typ, worst at 200 kHz. Ripple on vdd moved det by -12 dB at 100 kHz and rose 20 dB a decade, because the detector's source sits on vdd while its gate followed vdd only through Rb and the vbd diode into Cc, whose far side, rf, was held near ground at baseband by the match. Making the gate follow at baseband through Rb alone needs a time constant of about 17 ns with the 5 pF Cc, which means a few kohm of gate resistance and a gate Q that halves the match gain.
+
+Fix: the match's shunt coil now returns to vdd, and the 5 pF DC block moved from the shunt branch to the pad. rf, and so the bottom of Cc, then sits at vdd at baseband, and the gate follows its source through both of its paths. The coils were resized for the new topology on the extracted core (sizing/match.py), and S11 stays below -16 dB at the three corners. The bench then gave 44.3, 40.6 and 45.8 dB at typ, slow and fast, and 39.0, 37.3 and 40.5 dB after the noise changes above, where the flat floor near 36 dB is ripple through the vbd reference and the detector's own output conductance. With det held by a 1 F cap, the stages' own ripple referred to det is 36 dB or more at every corner (worst at fast and 1 kHz), so it is not far below the detector path. A fault that returns the shunt coil to vss (tests/faults/shunt_coil_to_ground.patch) gives 7 dB, which the supply_rejection row catches.
+
 ## Carrier time step
 
 On the detector with a 2.4 GHz tone at typ, a maximum step of 20, 30, 40 and 50 ps gave the same detector step (5.8031 to 5.8032 mV) and the same run time. The simulator takes about 14 ps steps on its own truncation-error control (72,000 accepted points a microsecond on the whole receiver), so the limit never binds. reltol=1e-3 halved the run time but moved the detector step by 24%. A looser truncation tolerance (trtol=20 against the default 7) took 24% fewer points and moved the step by 0.9% at typ, but by 3.6% at slow and 4.3% at fast, which is past the 2% allowed for a coarser step. The project keeps reltol=1e-4 and the default trtol in the carrier benches.
