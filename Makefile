@@ -88,6 +88,7 @@ results:
 # Redraw the README plot from fresh ac runs
 plots:
 	$(PYTHON) doc/plot_gain.py
+	$(PYTHON) doc/plot_psr.py
 
 clean:
 	rm -rf build

@@ -47,7 +47,7 @@ simulate the extracted core.
      - S11 misses -8 dB at the cap_cmim corners when cap_cmim sets the resonance.
      - serious
      - The resonance is set by the coils and the detector input. cap_cmim appears only
-       as a 5 pF DC block on the shunt coil and as the 5 pF coupling cap, whose bottom
+       as a 5 pF DC block at the pad and as the 5 pF coupling cap, whose bottom
        plate faces rf, so the cap corners barely move S11. The pad carries a 60 fF
        estimate, and the coils are tuned on the extracted core (sizing/match.py).
      - s11 row at every corner

@@ -17,7 +17,7 @@ Unless a figure says otherwise, it comes from ngspice on the extracted layout of
 
 | Cell | Drawn | Contents |
 |---|---|---|
-| match | no | series and shunt coils (off chip), bond pad, 5 pF MIM DC block |
+| match | no | 5 pF MIM DC block at the pad, shunt coil to vdd and series coil (off chip), bond pad |
 | detector | yes | 5 pF coupling cap, 20 kohm gate bias, PMOS detector at 2 uA, NMOS diode load, carrier filter |
 | gain_stage | yes | input device, PMOS source, seven-finger diode load (A0 of 35), injection sink on 300 kohm, output clamp |
 | servo | yes | PMOS-input OTA on a 7 nA tail, 45 pF integrating cap |
@@ -168,17 +168,19 @@ After the mark, sl does not stop at its rest level. It climbs past vth and ends 
 
 ## RF input
 
-The match is a shunt coil at the pad and a series coil to the detector's coupling cap. Both coils are off chip. In the netlist each is an ideal inductor with a series resistor that gives a Q of 15 at 2.4 GHz, so the loss is right only near the carrier. No self-resonance is modelled, and the match assumes coils whose self-resonance lies well above 2.4 GHz.
+The match is a 5 pF DC block at the pad, then a shunt coil to vdd and a series coil to the detector's coupling cap. Both coils are off chip. In the netlist each is an ideal inductor with a series resistor that gives a Q of 15 at 2.4 GHz, so the loss is right only near the carrier. No self-resonance is modelled, and the match assumes coils whose self-resonance lies well above 2.4 GHz.
+
+The shunt coil must return to the same vdd that supplies the IP, decoupled beside its vdd pin. It holds rf, and with it the far side of the coupling cap, at vdd at baseband, so the detector's gate follows its source on supply ripple (see Supply rejection). A shunt coil to ground leaves supply ripple at 100 kHz only about 12 dB below the detector's output.
 
 | Element | Value | Series R | Q at 2.4 GHz | Where |
 |---|---|---|---|---|
-| Lsh, shunt coil at rfin | 4.8 nH | 4.83 ohm | 15 | off chip |
-| Csh, DC block below Lsh | 5 pF (57.7 um square MIM) | | | on chip |
-| Lser, series coil from rfin to rf | 23.9 nH | 24.03 ohm | 15 | off chip |
+| Cblk, DC block at rfin | 5 pF (57.7 um square MIM), 33 fF bottom plate on the pad side | | | on chip |
+| Lsh, shunt coil from Cblk to vdd | 2.7 nH | 2.71 ohm | 15 | off chip |
+| Lser, series coil from Cblk to rf | 24.0 nH | 24.13 ohm | 15 | off chip |
 | bond pad | 60 fF estimate | | | on chip |
 | wire load on rf | 20 fF estimate | | | on chip |
 
-The series coil is just short of resonating the 152 fF input of the extracted core, and the shunt coil cancels the pad and the capacitive rest of the series arm. The coils were sized on the extracted core with `python3 sizing/match.py --detector build/extracted/core.spice`. If your coils differ in value, Q or self-resonance, resize them the same way.
+The series coil is just short of resonating the 152 fF input of the extracted core, and the shunt coil cancels the capacitive rest of the series arm. The coils were sized on the extracted core with `python3 sizing/match.py --detector build/extracted/core.spice`, and the series coil was then raised by 0.3 nH, which centres the s11 bench's minimum at 2.40 GHz. If your coils differ in value, Q or self-resonance, resize them the same way.
 
 ![S11 against frequency](s11.png)
 
