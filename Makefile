@@ -66,7 +66,10 @@ CROSS_BENCHES := ac s11 offset loop power
 
 crossings: layout
 	@mkdir -p build/crossings
-	sed 's/6.325m/63.25m/; s/6.32 mV/63.2 mV/; s/-40 dBm/-20 dBm/' benches/wake.sp >build/crossings/wake_strong.sp
+	sed 's/6\.325m/63.25m/g; s/6\.32 mV/63.2 mV/g; s/-40 dBm/-20 dBm/g' benches/wake.sp >build/crossings/wake_strong.sp
+	@if grep -q '6\.325m' build/crossings/wake_strong.sp || ! grep -q '^Venv .*63\.25m' build/crossings/wake_strong.sp; then \
+	  echo "make: build/crossings/wake_strong.sp does not carry the -20 dBm amplitude throughout"; \
+	  rm -f build/crossings/wake_strong.sp; exit 1; fi
 	@runs="$(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),$(bench):$(corner))) startup:slow_hot wake_strong:typ"; \
 	for run in $$runs; do bench=$${run%%:*}; corner=$${run##*:}; log=build/crossings/$$bench.$$corner.txt; \
 	  echo "make: crossings $$bench at $$corner"; \

@@ -38,18 +38,30 @@ Rs rfin vss 50
 foreach k 1 2 3
   * inject in loop k, T = -v(return)/v(forward)
   alter vp$k acmag = 1
-  ac dec 20 1 10meg
+  ac dec 20 10m 10meg
   let t = -v(vso$k)/v(vsi$k)
   alter vp$k acmag = 0
 
-  * crossover and phase margin
+  * check the loop sign at 10 mHz
+  * The servo's own pole sits near 1 Hz, so the phase there is within a degree of its DC value.
+  let lf_phase_deg = ph(t[0])*180/pi
+  let lf_negative = real(t[0]) gt 0
+
+  * crossover and phase margin, wrapped into -180 to 180
   let t_db = db(t)
   let t_ph = cph(t)*180/pi
   meas ac f_unity when t_db=0 fall=1
   meas ac ph_unity find t_ph at=f_unity
   let pm_deg = 180 + ph_unity
+  let pm_deg = pm_deg - 360*floor((pm_deg + 180)/360)
+
+  * A loop that is positive at low frequency is unstable whatever its phase at unity gain,
+  * so its margin is printed as -180.
+  if lf_negative eq 0
+    let pm_deg = -180
+  end
   let f_unity_hz = f_unity
-  print pm_deg f_unity_hz
+  print lf_phase_deg pm_deg f_unity_hz
 end
 .endc
 
