@@ -7,13 +7,21 @@ Xdut rfin wake ibias vdd vss bilowa
 Rs rfin vss 50
 
 * supply ramps in 100 us, host bias follows it
-Vdd vdd vss pwl(0 0 100u {vdd})
+* The DC value serves the operating point alone, and the transient starts from the ramp.
+Vdd vdd vss dc {vdd} pwl(0 0 100u {vdd})
 Vss vss 0 0
 Ib vdd ibias 100n
 Rb vdd ibias 100meg
 
 .control
-save xdut.sl xdut.vth vdd
+save xdut.sl xdut.vth vdd vdd#branch
+
+* final supply current from the operating point
+* The operating point stands for the end of settling, because a slow bias filter can still be
+* moving at the end of the transient, where its own value would look settled.
+op
+let idd_op = -i(vdd)
+set idd_final = "$&idd_op"
 
 * Hold the step to 1 us and tighten the truncation error, because the slicer's first edge at
 * the end of settling kicks the match's coils and stopped the run with 'timestep too small'.
@@ -24,11 +32,27 @@ tran 10u 60m 0 1u
 let err = abs(v(xdut.sl) - v(xdut.vth))
 meas tran t_in when err=0.04 fall=last
 meas tran err_end find err at=60m
-let settle_ms = t_in*1e3
+let sl_settle_ms = t_in*1e3
 if err_end ge 0.04
-  let settle_ms = 1000
+  let sl_settle_ms = 1000
 end
-print settle_ms
+
+* last entry into 2% of the final supply current
+let supply_err = abs(-i(vdd)/$idd_final - 1)
+meas tran t_supply when supply_err=0.02 fall=last
+meas tran supply_err_end find supply_err at=60m
+let supply_settle_ms = t_supply*1e3
+if supply_err_end ge 0.02
+  let supply_settle_ms = 1000
+end
+let supply_final_ua = $idd_final*1e6
+
+* settled when both are
+let settle_ms = sl_settle_ms
+if supply_settle_ms gt sl_settle_ms
+  let settle_ms = supply_settle_ms
+end
+print sl_settle_ms supply_settle_ms settle_ms supply_final_ua
 .endc
 
 .end
