@@ -70,7 +70,7 @@ crossings: layout
 	@if grep -q '6\.325m' build/crossings/wake_strong.sp || ! grep -q '^Venv .*63\.25m' build/crossings/wake_strong.sp; then \
 	  echo "make: build/crossings/wake_strong.sp does not carry the -20 dBm amplitude throughout"; \
 	  rm -f build/crossings/wake_strong.sp; exit 1; fi
-	@runs="$(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),$(bench):$(corner))) startup:slow_hot wake_strong:typ"; \
+	@runs="$(foreach corner,$(CROSS_CORNERS),$(foreach bench,$(CROSS_BENCHES),$(bench):$(corner))) startup:slow_hot wake_strong:typ wake_strong:slow wake_strong:fast"; \
 	for run in $$runs; do bench=$${run%%:*}; corner=$${run##*:}; log=build/crossings/$$bench.$$corner.txt; \
 	  echo "make: crossings $$bench at $$corner"; \
 	  $(SIGNOFF) sim crossings/crossings.toml $$bench --corner $$corner --samples 0 >$$log 2>&1; \
