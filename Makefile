@@ -10,7 +10,7 @@ RUN ?= the last `signoff run signoff/bilowa.toml`
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 MODELS := $(basename $(notdir $(wildcard model/*.va)))
 
 .PHONY: wake test pytest signoff layout model model-samples ber false-wake low-rate crossings sizing results plots clean
@@ -28,7 +28,7 @@ layout: $(DRAWN:%=build/layout/%.gds)
 # The core places the drawn leaf cells.
 build/layout/core.gds: build/layout/detector.gds build/layout/gain_stage.gds build/layout/servo.gds
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@echo "make: magic layout/$*.tcl"
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }

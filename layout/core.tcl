@@ -1,5 +1,7 @@
 # Bilowa core
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 # channel widths and the track pitch, in um
 set left_channel 12.0
 set right_channel 12.0
@@ -16,37 +18,6 @@ array set layers {
     gain_stage,in m2 gain_stage,out m2 gain_stage,vs m2 gain_stage,vbl m2 gain_stage,vcl m2
     gain_stage,vdd m1 gain_stage,vss m1
     servo,inp m2 servo,inn m2 servo,vs m2 servo,vbt m2 servo,vdd m2 servo,vss m2
-}
-
-# drawing helpers, in um
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-# Paint the pads first and the cut last, because a cut painted under its metals keeps them.
-proc via {level x y} {
-    set metals {m1 m2 m3 m4 m5}
-    set below [lindex $metals [expr {$level - 1}]]
-    set above [lindex $metals $level]
-    rect $below [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect $above [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc edge_label {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
 }
 
 # Place an instance of cell with its lower left corner at (x, y), turned by flip
@@ -68,7 +39,7 @@ proc place {name cell x y flip} {
 }
 
 # Return the port's point in the core, and the side of the instance that it is on.
-proc pin {name port} {
+proc terminal {name port} {
     global placed bounds
     lassign $placed($name) cell flip left bottom right top
     lassign $bounds($cell) cell_left cell_bottom cell_right cell_top
@@ -92,7 +63,7 @@ proc pin {name port} {
 # With edge set, the wire goes on to the core's left edge and carries the net's label.
 proc stub {name port channel net {edge 0}} {
     global placed layers tracks points
-    lassign [pin $name $port] x y side
+    lassign [terminal $name $port] x y side
     set layer $layers([lindex $placed($name) 0],$port)
     set track $tracks($channel,$net)
     set inner [expr {$side eq "left" ? $x + 0.3 : $x - 0.3}]
@@ -103,15 +74,12 @@ proc stub {name port channel net {edge 0}} {
         m2 { via 2 $track $y }
     }
     if {$edge} {
-        edge_label $net $layer 0.15 $y
+        pin $net $layer 0.15 $y
     }
     lappend points($channel,$net) $y
 }
 
-# Start from an empty folder, because Magic loads a stale .mag of a cell's name.
-file delete -force build/layout/core build/layout/core.gds
-file mkdir build/layout/core
-cd build/layout/core
+begin core
 
 # Read the drawn cells as they are, so that the layers added to their GDS stay.
 puts "core: reading the drawn cells"
@@ -245,9 +213,9 @@ puts "core: routing"
 stub Xdet vss left vss 1
 stub Xdet vdd left vdd 1
 stub Xdet det left det
-lassign [pin Xdet vbd] x y
+lassign [terminal Xdet vbd] x y
 hwire m2 $y 0 [expr {$x + 0.3}]
-edge_label vbd m2 0.15 $y
+pin vbd m2 0.15 $y
 
 # stage ports on the left channel
 stub Xstage1 in left det 1
@@ -290,7 +258,7 @@ set x $tracks(right,a1)
 set y [expr {$stage1_y + $stage_h + $stage_gap / 2.0}]
 via 3 $x $y
 hwire m4 $y 0 $x
-edge_label a1 m4 0.15 $y
+pin a1 m4 0.15 $y
 lappend points(right,a1) $y
 
 # Join the channels on Metal4 between the lower servo and the upper ones.
@@ -308,7 +276,7 @@ foreach {net y} [array get rows] {
 
 # Run sl's row on to the left edge.
 hwire m4 $rows(sl) 0 $tracks(right,sl)
-edge_label sl m4 0.15 $rows(sl)
+pin sl m4 0.15 $rows(sl)
 
 # tracks on Metal3
 foreach key [array names points] {
@@ -318,13 +286,13 @@ foreach key [array names points] {
 
 # Take rf from Cc's bottom plate to the left edge on a short, wide piece of Metal5. Keep it
 # below the channel's tracks, because every fF on rf detunes the match.
-lassign [pin Xdet rf] x y
+lassign [terminal Xdet rf] x y
 set lowest [tcl::mathfunc::min {*}[concat {*}[lmap key [array names points left,*] {set points($key)}]]]
 if {$y + 2.5 > $lowest - 1.0} {
     error "core: the rf wire would run under the left channel's tracks"
 }
 rect m5 0 [expr {$y - 2.5}] [expr {$x + 0.5}] [expr {$y + 2.5}]
-edge_label rf m5 0.15 $y
+pin rf m5 0.15 $y
 
 # size and write
 select top cell

@@ -1,5 +1,7 @@
 # Bilowa gain stage
 
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 # device sizes, as in ip/gain_stage.sp
 set input_w 5
 set input_l 4
@@ -29,72 +31,6 @@ if {$unit_w != $load_w || $input_l != $load_l} {
 }
 set unit_l $load_l
 
-# drawing helpers, in um
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc hwire {layer y x1 x2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
-
-# Paint the pads first and the cut last, because a cut painted under its metals keeps them.
-proc via {level x y} {
-    set layers {m1 m2 m3 m4}
-    set below [lindex $layers [expr {$level - 1}]]
-    set above [lindex $layers $level]
-    rect $below [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect $above [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Draw a kit device centred on (x, y), turned by angle degrees.
-proc device {name type x y {angle 0} args} {
-    load gain_stage
-    box values 0 0 0 0
-    magic::gencell sg13g2::$type $name {*}$args
-    select cell $name
-    if {$angle != 0} {
-        rotate $angle
-        select cell $name
-    }
-    set bounds [box values]
-    set width [expr {[lindex $bounds 2] - [lindex $bounds 0]}]
-    set height [expr {[lindex $bounds 3] - [lindex $bounds 1]}]
-    move to [expr {$x - $width / 2.0}]um [expr {$y - $height / 2.0}]um
-    select clear
-    load gain_stage
-}
-
-# Draw a tie strip of contact type cut in diffusion type diff, with Metal1 over it.
-proc tie {cut diff x1 x2 y} {
-    rect m1 [expr {$x1 - 0.05}] [expr {$y - 0.15}] [expr {$x2 + 0.05}] [expr {$y + 0.15}]
-    rect $diff [expr {$x1 - 0.07}] [expr {$y - 0.22}] [expr {$x2 + 0.07}] [expr {$y + 0.22}]
-    rect $cut $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-}
-
-proc edge_label {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
-
-# Return the x of source/drain column k (0 to fingers) of a device centred on x.
-proc column {x l fingers k} {
-    expr {$x + ($k - $fingers / 2.0) * ($l + 0.38)}
-}
-
-# Return the x of gate finger j of a device centred on x.
-proc finger {x l fingers j} {
-    expr {$x + ($j + 0.5 - $fingers / 2.0) * ($l + 0.38)}
-}
-
 # Run a source/drain column of Metal1 from its contact to y.
 proc riser {x y device_y w} {
     set inner [expr {$w / 2.0 - 0.07}]
@@ -104,13 +40,8 @@ proc riser {x y device_y w} {
 # MOS options: gate contacts at both ends over the middle 60%, no vias of the generator's own
 set mos {polycov 60 topc 1 botc 1 conn_gates 0 viasrc 0 viadrn 0 viagate 0}
 
-# Generate into a folder of our own, emptied first, because the generator reads any stale
-# subcell of the same name from the working folder and draws over it.
-file delete -force build/layout/gain_stage build/layout/gain_stage.gds
-file mkdir build/layout/gain_stage
-cd build/layout/gain_stage
 puts "gain_stage: drawing"
-load gain_stage
+begin gain_stage
 
 # rows and tracks, from the bottom
 set res_y 1.3
@@ -147,7 +78,7 @@ foreach role $pattern {
         load { set name [lindex $load_names $load_index]; incr load_index }
         dummy { set name XMdummy$k }
     }
-    device $name sg13_lv_nmos $x $row_y 0 w $unit_w l $unit_l nf 1 {*}$mos
+    device $name sg13_lv_nmos $x $row_y w $unit_w l $unit_l nf 1 {*}$mos
     incr k
 }
 
@@ -217,14 +148,14 @@ proc drop {x w} {
 set source_unit_w [expr {$source_w / double($source_fingers)}]
 set source_half [expr {$source_fingers * ($source_l + 0.38) / 2.0 + 0.15}]
 set source_x [expr {0.8 + $source_half + 0.31}]
-device XM2 sg13_lv_pmos $source_x $top_y 0 w $source_unit_w l $source_l nf $source_fingers {*}$mos
+device XM2 sg13_lv_pmos $source_x $top_y w $source_unit_w l $source_l nf $source_fingers {*}$mos
 set well_right [expr {$source_x + $source_half + 0.31}]
 set clamp_x [expr {$well_right + 0.31 + $device_gap / 2.0 + $clamp_l / 2.0 + 0.34}]
-device XM5 sg13_lv_nmos $clamp_x $top_y 0 w $clamp_w l $clamp_l nf 1 {*}$mos
+device XM5 sg13_lv_nmos $clamp_x $top_y w $clamp_w l $clamp_l nf 1 {*}$mos
 set sink_half [expr {$sink_fingers * ($sink_l + 0.38) / 2.0 + 0.15}]
 set sink_x [expr {$clamp_x + $clamp_l / 2.0 + 0.34 + $device_gap + $sink_half}]
 set sink_unit_w [expr {$sink_w / double($sink_fingers)}]
-device XM4 sg13_lv_nmos $sink_x $top_y 0 w $sink_unit_w l $sink_l nf $sink_fingers {*}$mos
+device XM4 sg13_lv_nmos $sink_x $top_y w $sink_unit_w l $sink_l nf $sink_fingers {*}$mos
 set right_x [expr {$sink_x + $sink_half + 1.2}]
 set s4_x [expr {$right_x - 0.6}]
 
@@ -273,18 +204,19 @@ hwire m2 $out_low_y $out_left $right_x 0.4
 # well and its tie over the source
 rect nwell [expr {$source_x - $source_half - 0.31}] [expr {$top_y - $source_unit_w / 2.0 - 0.31}] \
     $well_right [expr {$vdd_y + 0.5}]
-tie nsc nsd [expr {$source_x - $source_half + 0.2}] [expr {$source_x + $source_half - 0.2}] $vdd_y
+tie nsc nsd [expr {$source_x - $source_half + 0.2}] [expr {$vdd_y - 0.15}] \
+    [expr {$source_x + $source_half - 0.2}] [expr {$vdd_y + 0.15}]
 hwire m1 $vdd_y 0 [expr {[column $clamp_x $clamp_l 1 1] + 0.15}]
 
 # substrate tie along the bottom of the row
-tie psc psd 0.5 [expr {$right_x - 0.5}] $vss_y
+tie psc psd 0.5 [expr {$vss_y - 0.15}] [expr {$right_x - 0.5}] [expr {$vss_y + 0.15}]
 hwire m1 $vss_y 0 $right_x
 
 # Lay the resistor's segments flat under the row and join them in series at the left end.
 set res_segment [expr {$res_l / double($res_segments)}]
 set res_end [expr {$res_segment / 2.0 + 0.28}]
 set res_x [expr {$s4_x - $res_end}]
-device XR4 rhigh $res_x $res_y 90 w $res_w l $res_segment nx $res_segments guard 0 bar 0 vias 0
+device XR4 rhigh $res_x $res_y angle 90 w $res_w l $res_segment nx $res_segments guard 0 bar 0 vias 0
 set res_pitch [expr {$res_w + 0.48}]
 set res_low [expr {$res_y - ($res_segments - 1) * $res_pitch / 2.0}]
 for {set k 0} {$k < $res_segments - 1} {incr k} {
@@ -306,46 +238,10 @@ vwire m3 $s4_x $res_low $s4_y
 foreach {name layer x y} [list in m2 0.3 $in_y vbl m2 0.3 $top_gate_low_y vcl m2 0.3 $top_gate_high_y \
         vdd m1 0.3 $vdd_y vss m1 0.3 $vss_y out m2 [expr {$right_x - 0.3}] $out_low_y \
         vs m2 [expr {$right_x - 0.3}] $top_gate_low_y] {
-    edge_label $name $layer $x $y
+    pin $name $layer $x $y
 }
 
-# check and write
-select top cell
-drc check
-drc catchup
-puts "gain_stage: Magic DRC errors [drc list count total]"
-lassign [box values] left bottom right top
-puts [format "gain_stage: cell %.2f x %.2f um" [expr {$right - $left}] [expr {$top - $bottom}]]
-writeall force
-gds write ../gain_stage.gds
-cd ../../..
-
-# Copy the resistor's pSD to nSD (7/0) and EXTBlock (111/0), which Magic leaves out of rhigh.
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-set fix {
-import sys
-import klayout.db as db
-path = sys.argv[1]
-layout = db.Layout()
-layout.read(path)
-psd = layout.layer(14, 0)
-cells = [cell for cell in layout.each_cell() if cell.name.startswith("rhigh")]
-if not cells:
-    sys.exit("gain_stage: no rhigh cell in " + path)
-for cell in cells:
-    region = db.Region(cell.begin_shapes_rec(psd))
-    if region.is_empty():
-        sys.exit("gain_stage: " + cell.name + " has no pSD")
-    for number, datatype in ((7, 0), (111, 0)):
-        cell.shapes(layout.layer(number, datatype)).insert(region)
-layout.write(path)
-print("gain_stage: added nSD and EXTBlock to " + ", ".join(cell.name for cell in cells))
-}
-if {[catch {exec -ignorestderr $python -c $fix build/layout/gain_stage.gds} message]} {
-    puts "gain_stage: $message"
-    file delete build/layout/gain_stage.gds
-    exit 1
-}
-puts $message
+finish
+repair_rhigh
 puts "gain_stage: wrote build/layout/gain_stage.gds"
 quit -noprompt
