@@ -20,9 +20,9 @@ Lsh sh1 sh2 2.7n
 Rsh sh2 vdd 2.71
 
 * series coil, R for Q = 15 at 2.4 GHz
-* 0.3 nH above sizing/match.py's value, which puts the s11 bench's minimum at 2.40 GHz and not 2.42.
-Lser sh1 ser1 24.0n
-Rser ser1 rf 24.13
+* 0.4 nH above sizing/match.py's value, which puts the s11 bench's minimum at 2.40 GHz and not 2.42.
+Lser sh1 ser1 23.8n
+Rser ser1 rf 23.93
 
 * estimated wire load on rf
 Cw_rf rf vss 20f

@@ -176,11 +176,11 @@ The shunt coil must return to the same vdd that supplies the IP, decoupled besid
 |---|---|---|---|---|
 | Cblk, DC block at rfin | 5 pF (57.7 um square MIM), 33 fF bottom plate on the pad side | | | on chip |
 | Lsh, shunt coil from Cblk to vdd | 2.7 nH | 2.71 ohm | 15 | off chip |
-| Lser, series coil from Cblk to rf | 24.0 nH | 24.13 ohm | 15 | off chip |
+| Lser, series coil from Cblk to rf | 23.8 nH | 23.93 ohm | 15 | off chip |
 | bond pad | 60 fF estimate | | | on chip |
 | wire load on rf | 20 fF estimate | | | on chip |
 
-The series coil is just short of resonating the 152 fF input of the extracted core, and the shunt coil cancels the capacitive rest of the series arm. The coils were sized on the extracted core with `python3 sizing/match.py --detector build/extracted/core.spice`, and the series coil was then raised by 0.3 nH, which centres the s11 bench's minimum at 2.40 GHz. If your coils differ in value, Q or self-resonance, resize them the same way.
+The series coil is just short of resonating the 152 fF input of the extracted core, and the shunt coil cancels the capacitive rest of the series arm. The coils were sized on the extracted core with `python3 sizing/match.py --detector build/extracted/core.spice`, and the series coil was then raised by 0.4 nH, which centres the s11 bench's minimum at 2.40 GHz. If your coils differ in value, Q or self-resonance, resize them the same way.
 
 ![S11 against frequency](s11.png)
 
