@@ -33,10 +33,11 @@ XMth vth vth vss vss sg13_lv_nmos w=2.1u l=4u
 
 * detector reference, 1 uA, half of the detector fingers
 * No cap on vbd: with one, the gate's return path after a mark has a 1 us pole.
-* XMp2 is 2 um long at the detector's W/L, which cuts its flicker noise fourfold. The
-* detector then runs about 10% below twice the reference current.
+* XMp2 is 2 um long, which cuts its flicker noise fourfold. At the detector's W/L it left the
+* detector 10% short of twice its current and det 4 mV under vref, which cost 0.8 dB of gain
+* at fast, so its width is 18 um and det rests 2 to 5 mV above vref.
 XMn2 vbd ibf vss vss sg13_lv_nmos w=28u l=10u ng=28
-XMp2 vbd vbd vdd vdd sg13_lv_pmos w=20u l=2u ng=2
+XMp2 vbd vbd vdd vdd sg13_lv_pmos w=18u l=2u ng=2
 
 * servo tail reference, 35 nA in ten fingers
 XMn3 vbt ibf vss vss sg13_lv_nmos w=1u l=10u
