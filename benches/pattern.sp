@@ -20,7 +20,10 @@ Rs src rfin 50
 
 .control
 save wake vdd
-tran 20p 20.5u 0 20p
+
+* run from the operating point
+* The 2 ns limit binds only in the spaces, as in the wake bench.
+tran 20p 20.5u 0 2n
 
 * wake level at the end of each half-bit, on its correct side
 let wake_frac = v(wake)/v(vdd)

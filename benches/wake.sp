@@ -20,7 +20,11 @@ Rs src rfin 50
 
 .control
 save wake vdd xdut.det xdut.a1 xdut.a2 xdut.sl
-tran 20p 10.5u 0 20p
+
+* run from the operating point
+* The 2 ns limit binds only at rest and in the space. Under the carrier the truncation-error
+* control holds the step near 12 ps by itself.
+tran 20p 10.5u 0 2n
 
 * wake at the end of the mark and of the space
 let wake_frac = v(wake)/v(vdd)
