@@ -33,13 +33,13 @@ setplot noise1
 wrdata noise.txt onoise_spectrum
 
 * detector step on a continuous -45 dBm tone
-* The gate network's time constant is near 0.3 us, and the mean of det from 1.4 to 1.5 us is
-* within 0.06% of its mean from 1.5 to 2 us at every corner. The 20 ps limit stays, because the
-* tone starts after 0.1 us and a larger limit only changes the step sequence under the carrier.
+* The gate network's time constant is near 0.4 us, and det is averaged from 3.5 to 4.75 time
+* constants after the tone starts. The 20 ps limit stays, because a larger one only changes the
+* step sequence under the carrier (design notes, Carrier time step).
 save xdut.det
-tran 20p 1.5u 0 20p
+tran 20p 2u 0 20p
 meas tran det_rest avg v(xdut.det) from=0 to=0.1u
-meas tran det_on avg v(xdut.det) from=1.4u to=1.5u
+meas tran det_on avg v(xdut.det) from=1.5u to=2u
 let det_step_mv = (det_on - det_rest)*1e3
 let resp_v_per_w = (det_on - det_rest)/31.62e-9
 print det_step_mv resp_v_per_w

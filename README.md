@@ -127,7 +127,7 @@ Each bench in `benches/` is a plain ngspice deck that prints its figures as `nam
 |---|---|---|
 | power | 200 us transient, no carrier | power |
 | ac | small-signal ratio v(sl)/v(det) from the port | gain, band_low, band_high, gain_mismatch, band_low_mismatch |
-| sens | .noise at sl, 10 kHz gain, 1.4 us tone at -45 dBm, then `python3 -m bilowa_measure.sens` | sensitivity |
+| sens | .noise at sl, 10 kHz gain, 1.9 us tone at -45 dBm, then `python3 -m bilowa_measure.sens` | sensitivity |
 | s11 | AC at the 50 ohm port | s11 |
 | offset | operating point per mismatch sample, with each servo's vs and margin | slicer_offset |
 | wake | 5 us mark and 5 us space at -40 dBm from the operating point, with the recovery delay, the chain's extremes and the detector tail | wake_high, wake_low |
