@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work, and a second reading of the plan and the
 specification added three cases (C1 to C3). The first circuit was then read as netlists
 with one saved wake waveform (V1 to V7), and the plan for the drawn core and the model
-once more (P1 to P5). Each finding below is kept with the run or test that covers it. The
+once more (P1 to P5). The drawn core, the model and the sweeps were read next (W1 to W10),
+and the plan that answers them once more (Q1 to Q5). Each finding below is kept with the run or test that covers it. The
 runs named are rows of ``signoff run signoff/bilowa.toml`` unless stated, and they
 simulate the extracted core.
 
@@ -141,8 +142,9 @@ simulate the extracted core.
    * - V7
      - CI grows past its aim once cells are extracted.
      - moderate
-     - The carrier benches are timed in doc/ci-time.md. A coarser time step does not
-       help, because the step is set by the carrier's truncation error.
+     - The carrier benches are timed in doc/ci-time.md. Under the carrier the step is set
+       by its truncation error, so only the rests and spaces gain from a larger step
+       limit (W6).
      - doc/ci-time.md
    * - P1
      - A fault patched into a drawn cell's netlist changes nothing that is simulated.
@@ -183,3 +185,109 @@ simulate the extracted core.
        at slow and fast, 0 and 70 C. The 10 kbps run covers the 30 samples at slow on
        the model and picks the worst with worst(). Every sample reads all its chips.
      - band_low_mismatch row, ``make low-rate`` (doc/sweeps.md)
+   * - W1
+     - ``make crossings`` made its -20 dBm deck by replacing only the first amplitude, so
+       the envelope ramped from -20 to -40 dBm during the mark, and the 2.42 us quoted
+       for -20 dBm was the -40 dBm recovery again.
+     - serious
+     - The deck is written with every amplitude replaced, and the target fails when the
+       old amplitude is left in it. The -20 dBm wake runs at typ, slow and fast are in
+       doc/crossings.md. Wake falls within the space at every corner, but at slow the
+       recovery passes the 3 us aim of V4 (V1 is still open).
+     - ``make crossings`` (wake_strong at typ, slow and fast)
+   * - W2
+     - The model is judged on the gain that it was fitted to.
+     - serious
+     - Later step.
+     - later step
+   * - W3
+     - The bit-error figures come from a one-sample erasure reader on 1000 bits.
+     - serious
+     - Later step.
+     - later step
+   * - W4
+     - The bias tree carried two thirds of the noise, and the sensitivity estimate missed
+       the -52 dBm stretch at typ and fast.
+     - serious
+     - An 18 Mohm and 22 pF filter on the NMOS mirror gate line takes the host diode out of
+       the band. The vbd reference is 2 um long, stage 1's bias filter carries 20 pF, and
+       the detector gate resistor is 40 kohm, which raised the responsivity. Four attempts
+       and their figures are in the design notes. The -53 dBm aim is missed at fast.
+     - sens bench (sensitivity rows), datasheet/noise_split.sp
+   * - W5
+     - Supply ripple in the band reached det nearly unattenuated (7 dB of rejection at
+       200 kHz, typ).
+     - serious
+     - The match's shunt coil returns to vdd behind a 5 pF DC block at the pad, so the
+       coupling cap's far side follows vdd at baseband and the detector gate follows its
+       source. The project row supply_rejection holds at least 30 dB from 1 to 200 kHz.
+       Its fault returns the coil to vss.
+     - supply_rejection row at every corner, tests/faults/shunt_coil_to_ground.patch
+   * - W6
+     - CI on two cores came close to its 120-minute limit.
+     - serious
+     - The wake and pattern benches take 2 ns steps at rest and in the spaces. The tone
+       benches keep 20 ps, because there a larger limit saved little and moved the
+       responsivity by up to 0.9%. doc/ci-time.md tables the carrier microseconds and the
+       CPU time, and records a clean-clone run pinned to two cores.
+     - doc/ci-time.md
+   * - W7
+     - The model's noise has the wrong shape.
+     - moderate
+     - Later step.
+     - later step
+   * - W8
+     - The loop bench would pass an inverted loop, and the ac bench a dead chain.
+     - moderate
+     - The loop bench checks the loop's phase at 10 mHz and prints a margin of -180
+       degrees for a loop that is positive there. The ac bench prints band edges that fail
+       both rows when the peak gain is below 60 dB. Both were shown on planted cases in a
+       scratch copy (servo inputs swapped, servo output inverted, stage 1's input tied to
+       vss).
+     - servo_stability, band_low and band_high rows
+   * - W9
+     - The servo mirror was not common centroid, and Cc's bottom plate sat on substrate
+       tied on one side only. The drawing helpers were copied into four scripts.
+     - moderate
+     - The mirror is placed 1 2 2 1 1 2 2 1 with a dummy at each end, the amplifier rows
+       sit in a strip beside Cint, and Cc has a tied shield and a ring of taps. The
+       helpers are in layout/draw.tcl.
+     - signoff/servo.toml and signoff/detector.toml (DRC, LVS, their rows), the LVS fault
+   * - W10
+     - The 10 kbps loss at typ was not listed, and the results tables were stale.
+     - moderate
+     - The loss stands in signoff/pending as low_rate_typ until a run with seeded noise
+       reads every bit. The README and datasheet tables are written from the last
+       clean-clone run.
+     - signoff/pending, doc/results_table.py
+   * - Q1
+     - A correlator clocked at every sample phase costs more than the power left.
+     - serious
+     - Later step. The project row power_front_end holds the front end at 10.5 uW or less
+       at typ, which leaves 1.5 uW of the power row to the logic.
+     - power_front_end row, later step
+   * - Q2
+     - One fixed sampling phase over 32 to 64 chips needs a host clock within 0.4 to 0.8%.
+     - serious
+     - Later step.
+     - later step
+   * - Q3
+     - The chain limits on its own noise at rest, so a linear noise check cannot validate
+       the idle statistics.
+     - serious
+     - Later step.
+     - later step
+   * - Q4
+     - A pseudo-resistor filter spreads about 100x over corners, and the startup row
+       cannot see the tree settle.
+     - serious
+     - The bias filter is linear rhigh on MIM. The startup bench also waits until the
+       supply current is within 2% of its operating-point value, and prints the later of
+       the two times as settle_ms.
+     - startup row at every corner
+   * - Q5
+     - Tolerances alone cannot bring CI inside two cores.
+     - serious
+     - No tolerance was loosened. The time comes from larger step limits where the
+       carrier is off (W6).
+     - doc/ci-time.md
