@@ -103,9 +103,10 @@ simulate the extracted core.
      - det is still 40 uV high 3.5 us after the mark, which is 0.6 mV at a1.
      - serious
      - The gate's mean moves about 0.5 mV during a mark through the gate's nonlinear
-       capacitance. The bias path now returns that charge in about 0.3 us: Cc is 5 pF,
-       Rb 20 kohm, the vbd diode runs at 1 uA, and vbd carries no cap. det is within
-       0.4 uV of rest 3 us after the mark at every corner (CI run of commit 9c0a6ea).
+       capacitance. The bias path now returns that charge in about 0.4 us: Cc is 5 pF,
+       Rb 40 kohm, the vbd diode runs at 1 uA, and vbd carries no cap. det is within
+       0.5 uV of rest 3 us after the mark at typ and slow (wake bench with signoff sim
+       after Rb went from 20 to 40 kohm).
      - wake bench (det_tail_uv) at every corner
    * - V3
      - The chain gain spreads from 66.3 dB (fast) to 76.7 dB (slow), and gain_mismatch
@@ -128,10 +129,9 @@ simulate the extracted core.
    * - V5
      - Noise at det is three times its budget, and bias lines carry most of it.
      - moderate
-     - Stage 1's source bias now has its own RC. The 10 Mohm and 5 pF filters have a
-       3.2 kHz corner, so they break loops but remove little in-band noise. The vbd
-       line still leads through the host input diode (design notes). The sensitivity
-       estimate meets its row with about 7 dB to spare.
+     - Stage 1's source bias has its own RC, now with 20 pF. The NMOS mirror gate line
+       carries an 18 Mohm and 22 pF filter, which takes the host input diode out of the
+       band (W4). The vbd diode and the detector lead the noise now.
      - sens bench, per-device summary in the design notes
    * - V6
      - The slicer's 30 um mirror and 40 um starve device lie past the 10 um model range.
