@@ -123,8 +123,8 @@ simulate the extracted core.
      - A 5 us mark gives a wake pulse of 8.7 to 10 us.
      - serious
      - The repairs of V1 to V3 bring recovery_us to 2.27 us at fast, 2.48 us at typ
-       and 2.67 us at slow (CI run of commit 9c0a6ea), and to 2.42 us at -20 dBm at typ
-       (crossings).
+       and 2.67 us at slow (CI run of commit 9c0a6ea). At -20 dBm it is 2.89, 3.38 and
+       2.41 us at typ, slow and fast (doc/crossings.md), past the 3 us aim at slow.
      - wake bench (recovery_us) at every corner, make crossings (wake_strong)
    * - V5
      - Noise at det is three times its budget, and bias lines carry most of it.

@@ -30,13 +30,30 @@ Every figure meets the limit of its row, so no crossing needed a repair or a row
 
 The lower band edge with slow MOS and fast passives is 2.25 kHz at the nominal sample. It was not run over mismatch there, and a +3 sigma sample could come close to 3 kHz.
 
-## Start-up and strong carrier
+## Start-up
 
 | Run | Figures | Row limit |
 |---|---|---|
 | startup at slow_hot | settle_ms 9.32 | at most 50 ms |
-| wake at -20 dBm at typ (build/crossings/wake_strong.sp) | high_frac 1.0, low_frac 1.2e-6, recovery_us 2.42, det_step_mv 10.1, det_tail_uv -0.3 | wake rows, recovery at most 3 us |
 
-At -20 dBm stage 1's output falls 234 mV below rest, past the clamp's 3 nUT, and a2 rises 362 mV. The chain still recovers within 2.42 us, against 2.48 us at -40 dBm at the same corner.
+## Strong carrier
+
+The first -20 dBm deck changed only the first amplitude of the envelope, so its mark ramped from -20 to -40 dBm, and the 2.42 us that it gave at typ was not a -20 dBm figure. The deck is now written with every amplitude at 63.25 mV (-20 dBm available), and `make crossings` fails when the old amplitude is left in it. It runs at typ, slow and fast.
+
+The runs below used the generated deck with a 2 ns step limit, through `signoff sim` with `--samples 0`, on the extracted core of commit cbf96a8. That commit has the 40 kohm gate resistor and the bias filter, but not the later shield under Cc, the redrawn servo or the 18 um vbd reference. An earlier run of the same deck on the circuit before the noise work (20 kohm gate resistor) gave 2.65, 3.02 and 2.22 us at typ, slow and fast, and a 20 ps limit at typ moved its recovery by 0.0002 us.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| high_frac | 1.0 | 1.0 | 0.9998 |
+| low_frac | 1.2e-6 | 1.6e-7 | 9.3e-6 |
+| delay_us | 0.152 | 0.166 | 0.154 |
+| recovery_us | 2.89 | 3.38 | 2.41 |
+| det_step_mv | 167 | 171 | 164 |
+| a1 below rest (mV) | 235 | 280 | 178 |
+| a2 above rest (mV) | 362 | 321 | 425 |
+| sl below rest (mV) | 245 | 292 | 189 |
+| det_tail_uv, 3 us after the mark | 2.7 | 9.8 | 0.8 |
+
+Wake falls well within the space at every corner, so both wake rows hold at -20 dBm. The recovery passes the 3 us aim at slow. The saved waveforms of the earlier run at slow show why: a1 sits at its clamp and is back within 3 mV of rest only about 1.5 us after the mark, and while a1 is far below rest stage 2's M1 is off, so a2 rises to about 629 mV with nothing to clamp it and falls back slowly. The detector is not the cause, because its gate is back within 0.03 mV by then. The servos also move by about 0.8 mV during the mark, which leaves sl 160 to 210 mV above rest after the space, decaying with the servo's time constant near 0.3 ms. A stronger stage 1 clamp would keep stage 2's M1 conducting at the cost of gain, and was not tried.
 
 The run logs are in `build/crossings/` after `make crossings`, one file a bench and corner, and they are not committed.
