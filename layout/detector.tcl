@@ -78,7 +78,7 @@ device XCc cap_cmim 0 -0.3 corner 1 w $unit_w l $unit_l nx $coupling_split ny $c
 rect m5 0 0 $plates_w $plates_h
 
 # Shield the bottom plates with a sheet of p+ taps under them and a ring of taps around them,
-# tied to vss, so that rf's load returns to vss close by. Magic's extraction puts 34.9 fF on
+# tied to vss, so that rf's load returns to vss close by. Magic's extraction puts 34.8 fF on
 # rf with the sheet and 33.0 fF without it. A Metal1 plate would have added about 11 fF, which
 # detunes the match.
 puts "detector: drawing the shield under Cc"
