@@ -156,9 +156,11 @@ The wake bench sends one 100 kbps Manchester bit from the operating point, a 5 u
 | -40 dBm | typ | 0.226 | 2.48 | 4.49 | wake bench, CI run of commit 3fb6a23, extracted core |
 | -40 dBm | slow | 0.236 | 2.67 | 5.16 | wake bench, CI run of commit 3fb6a23, extracted core |
 | -40 dBm | fast | 0.242 | 2.27 | 3.74 | wake bench, CI run of commit 3fb6a23, extracted core |
-| -20 dBm | typ | | 2.42 | 10.1 | wake bench at -20 dBm, `make crossings` on commit 5c7304c, extracted core |
+| -20 dBm | typ | 0.152 | 2.89 | 167 | wake bench at -20 dBm, `signoff sim` on commit cbf96a8 (doc/crossings.md), extracted core |
+| -20 dBm | slow | 0.166 | 3.38 | 171 | as above |
+| -20 dBm | fast | 0.154 | 2.41 | 164 | as above |
 
-At -20 dBm stage 1's output falls 234 mV below rest and a2 rises 362 mV, yet the chain still recovers a little faster than at -40 dBm. The detector's gate returns to rest within the space, and 3 us after the mark det lies within 0.4 uV of its rest level at every corner.
+At -20 dBm stage 1's output falls 180 to 280 mV below rest and a2 rises 320 to 425 mV, so the chain recovers more slowly than at -40 dBm, and at slow it takes 3.4 us. Wake is still low well before the end of the 5 us space at every corner. Stage 2 sets the recovery: while a1 sits at its clamp, stage 2's M1 is off and a2 rises with nothing to hold it. The detector's gate returns to rest within the space, and 3 us after a -20 dBm mark det lies within 10 uV of its rest level.
 
 ![Wake bench at slow](wake_slow.png)
 
