@@ -77,7 +77,7 @@ Run the tests (pytest, `make layout`, then `signoff run` on every configuration 
 make test
 ```
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, OpenVAF, Magic, Netgen and KLayout (with its Python module), Python 3.11 with numpy, scipy and pytest, and GNU make. `make layout` draws the cells into `build/layout/`, `make model` compiles the Verilog-A model into `build/model/`, and `make test` does both first. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, OpenVAF, Magic, Netgen and KLayout (with its Python module), Python 3 with its venv module, and GNU make. `.ci/install` makes a virtual environment in `build/venv` with numpy, scipy, pytest, the klayout module and matplotlib, and the Makefile runs every Python tool from it, the benches' post scripts included, so the set-up works with Debian's own python3 as well as with another python3 first on PATH. `make layout` draws the cells into `build/layout/`, `make model` compiles the Verilog-A model into `build/model/`, and `make test` does both first. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Ports
 
@@ -93,7 +93,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 
 | Cell | File | Ports | Contents |
 |---|---|---|---|
-| match | ip/match.sp | rfin rf vss | series and shunt coils with Q 15 (off the core), pad estimate, 5 pF DC block |
+| match | ip/match.sp | rfin rf vdd vss | 5 pF DC block at the pad, shunt coil to vdd and series coil with Q 15 (off the core), pad estimate |
 | detector | ip/detector.sp | rf det vbd vdd vss | 5 pF coupling cap, 20 kohm gate bias, PMOS detector at 2 uA, NMOS diode load, carrier filter |
 | gain_stage | ip/gain_stage.sp | in out vs vbl vcl vdd vss | M1 input, M2 source, M3 load of seven unit fingers in series (A0 of 35), M4 injection sink on 300 kohm, M5 output clamp |
 | servo | ip/servo.sp | inp inn vs vbt vdd vss | PMOS-input OTA on a 7 nA tail, four-high mirror, 45 pF Cint |
@@ -126,14 +126,15 @@ Each bench in `benches/` is a plain ngspice deck that prints its figures as `nam
 | Bench | Analysis | Rows |
 |---|---|---|
 | power | 200 us transient, no carrier | power |
-| ac | small-signal ratio v(sl)/v(det) from the port | gain, band_low, band_high, gain_mismatch, band_low_mismatch |
+| ac | small-signal ratio v(sl)/v(det) from the port, band edges voided below 60 dB of peak gain | gain, band_low, band_high, gain_mismatch, band_low_mismatch |
+| psr | ac source on vdd with the port in 50 ohm, ripple at sl over the chain gain at each frequency | supply_rejection |
 | sens | .noise at sl, 10 kHz gain, 1.9 us tone at -45 dBm, then `python3 -m bilowa_measure.sens` | sensitivity |
 | s11 | AC at the 50 ohm port | s11 |
 | offset | operating point per mismatch sample, with each servo's vs and margin | slicer_offset |
 | wake | 5 us mark and 5 us space at -40 dBm from the operating point, with the recovery delay, the chain's extremes and the detector tail | wake_high, wake_low |
 | pattern | Manchester 1 then 0 at 100 kbps and -45 dBm | pattern |
-| loop | voltage injection at each servo's output, on the drawn leaf cells | servo_stability |
-| startup | 60 ms transient from a 100 us supply ramp | startup |
+| loop | voltage injection at each servo's output, on the drawn leaf cells, with the loop's sign checked at 10 mHz | servo_stability |
+| startup | 60 ms transient from a 100 us supply ramp, until sl holds within 40 mV of vth and the supply current within 2% of its final value | startup |
 | model | command bench `python3 -m bilowa_model.bench`: block runs, fits, then the Verilog-A chain | model_gain, model_chain_gain |
 
 Each drawn cell has a bench of its own in a configuration of kind analog, with its bias lines made by diode fixtures in the deck, so that only drawn cells are simulated:
@@ -147,7 +148,7 @@ Each drawn cell has a bench of its own in a configuration of kind analog, with i
 
 The sensitivity is an estimate from .noise, because ngspice devices are silent in transient. It is 6.2 times the rms noise at sl from 100 Hz to 1 MHz, referred back by the 10 kHz chain gain and divided by the detector responsivity from the tone. At typ the bench finds 53.6 uV rms referred to det and a responsivity of 46.6 kV/W (clean-clone CI run, extracted core).
 
-`make crossings` runs the short benches once, outside CI, at the crossings of the ranges (slow at 70 C, fast at 1.08 V and 70 C, each MOS corner with the opposite passives), the startup bench at slow and 70 C, and the wake bench at -20 dBm at typ. Its configuration is `crossings/crossings.toml`, and doc/crossings.md records the runs.
+`make crossings` runs the short benches once, outside CI, at the crossings of the ranges (slow at 70 C, fast at 1.08 V and 70 C, each MOS corner with the opposite passives), the startup bench at slow and 70 C, and the wake bench at -20 dBm at typ, slow and fast. Its configuration is `crossings/crossings.toml`, and doc/crossings.md records the runs.
 
 ## Behavioural model
 
@@ -184,5 +185,6 @@ doc/sweeps.md records each run. The noise is a seeded waveform read by XSPICE's 
 | tests/faults/servo_inputs_swapped.patch | the servo's input pair in ip/servo.sp and its labels in layout/servo.tcl, rebuilt by `make layout` | gain row (signoff/bilowa.toml) |
 | tests/faults/servo_mirror_via_missing.patch | one via of the servo mirror in layout/servo.tcl | LVS (signoff/servo.toml) |
 | tests/faults/detector_reference_halved.patch | the detector reference mirror in ip/bias.sp, which stays schematic, at half its fingers | model_chain_gain row (signoff/bilowa.toml) |
+| tests/faults/shunt_coil_to_ground.patch | the match's shunt coil in ip/match.sp returned to vss | supply_rejection row (signoff/bilowa.toml) |
 
 The open items, with their reasons, are listed in `signoff/pending`. `doc/datasheet.md` is the IP's datasheet, and `doc/sweeps.md` records the model's sweeps. See `doc/design_review.rst` for the review findings and the runs that cover them, `doc/design-notes.md` for the design failures met so far, and `doc/ci-time.md` for the time a CI run takes.
