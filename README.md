@@ -99,7 +99,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | servo | ip/servo.sp | inp inn vs vbt vdd vss | PMOS-input OTA on a 7 nA tail, four-high mirror, 45 pF Cint |
 | core | ip/core.sp | rf det a1 a2 sl vbd vref vbl vblf vbt vcl vdd vss | the detector and three gain stages, each with its servo |
 | slicer | ip/slicer.sp | in th wake vbc vdd vss | PMOS-input comparator, second stage, starved inverters |
-| bias | ip/bias.sp | ibias vbd vbl vblf vbt vbc vref vth vcl vdd vss | mirror tree, vref and vth replicas, clamp gate, filtered stage bias |
+| bias | ip/bias.sp | ibias vbd vbl vblf vbt vbc vref vth vcl vdd vss | mirror tree behind an 18 Mohm and 22 pF gate line filter, vref and vth replicas, clamp gate, filtered stage bias |
 | bilowa | ip/bilowa.sp | rfin wake ibias vdd vss | the receiver |
 
 The sizes are derived by the scripts in `sizing/` (`make sizing`), which run ngspice on the PDK and print the figures that the netlists carry. The coils are sized on the extracted core with `python3 sizing/match.py --detector build/extracted/core.spice`, after `signoff extract signoff/core.toml core`.
@@ -178,7 +178,7 @@ doc/sweeps.md records each run. The noise is a seeded waveform read by XSPICE's 
 
 ## Sign-off status
 
-`signoff run signoff/bilowa.toml` judges every row on the extracted core, with the match, the slicer and the bias tree from their schematics, because they are not drawn. The configuration adds the rows gain_mismatch and band_low_mismatch to the locked rows. The planted faults are patches that signoff applies to a copy:
+`signoff run signoff/bilowa.toml` judges every row on the extracted core, with the match, the slicer and the bias tree from their schematics, because they are not drawn. The configuration adds the rows gain_mismatch, band_low_mismatch, supply_rejection (at least 30 dB from 1 to 200 kHz, referred to det) and power_front_end (10.5 uW or less at typ, which leaves 1.5 uW of the power row to the wake-pattern logic) to the locked rows. The planted faults are patches that signoff applies to a copy:
 
 | Fault | Where | Caught by |
 |---|---|---|
