@@ -129,23 +129,39 @@ The noise figures below come from the sens bench of the clean-clone CI run of co
 | rest offset of sl above vth (X) | 24.3 | 24.2 | 26.1 | mV |
 | sensitivity estimate | -51.5 | -52.5 | -50.1 | dBm |
 
-The contributors were split with a noise deck on the schematic at typ, in which the noise at sl was 264 mV in all (59.6 uV referred to det). The largest shares were these:
+The contributors are split by datasheet/noise_split.sp, a .noise run at sl with each device's part, whose post script adds each device's generators into white, flicker and gate-current noise. Run on the schematic at typ with `signoff sim datasheet/datasheet.toml noise_split --corner typ --schematic` on commit b094db7, it gives 203 mV at sl in all (192 mV on the extracted core). The largest shares were these:
 
-| Device | Share |
-|---|---|
-| bias XMn0, the host input diode, channel noise | 33% |
-| bias XMp2, the vbd reference diode | 21% |
-| detector XMd, the detector device | 12% |
-| bias XMn0, gate current noise | 9% |
-| stage 1 M1 | 8% |
-| stage 1 M2 | 7% |
-| bias XMn2, the vbd mirror | 5% |
-| detector XRb, the gate bias resistor | 4% |
-| detector XMl, the diode load | 4% |
+| Device | Share | White | Flicker | Gate current |
+|---|---|---|---|---|
+| bias XMp2, the vbd reference diode | 20.8% | 11.6% | 5.0% | 4.3% |
+| detector XMd, the detector device | 20.1% | 7.9% | 9.3% | 2.9% |
+| stage 1 M1 | 13.5% | 7.8% | 2.9% | 2.7% |
+| detector XRb, the 40 kohm gate resistor | 12.9% | 12.9% | | |
+| stage 1 M2 | 12.7% | 9.4% | 1.2% | 2.1% |
+| bias XMn2, the vbd mirror | 9.0% | 6.3% | 0.2% | 2.4% |
+| detector XMl, the diode load | 6.3% | 3.7% | 1.4% | 1.3% |
+| stage 1 M4's resistor | 1.2% | 1.2% | | |
+| bias gate line filter, four rhigh segments | 1.8% | 1.8% | | |
 
-The host diode reaches the detector through XMn2, which mirrors ibias seven times over into the vbd diode, so the noise on your bias current matters as well. An RC on XMn2's gate lowered the total only from 247 to 232 mV, because its corner lay inside the band, and it was not kept (doc/design-notes.md).
+The host input diode, which carried a third of the noise before, no longer appears. The NMOS mirror gate line from ibias carries an 18 Mohm and 22 pF filter with its pole near 400 Hz, so the noise of the host diode and of your bias current stays out of the band. What is left is the shot and channel noise of the devices that carry the detector's and stage 1's own bias. doc/design-notes.md keeps the attempts that got here.
 
 Note that the raw wake bit is not quiet at rest. The rest offset X is about a tenth of the rms noise at sl, so the bit toggles on noise without a carrier. The correlator that follows must reject these false wakes.
+
+## Supply rejection
+
+Ripple on vdd reaches sl through the detector and the stages. The psr bench (benches/psr.sp) drives vdd with an ac source while the port sits in 50 ohm, and divides the ripple at sl by the chain gain from det at each frequency, so the figure is the rejection referred to det. The shunt coil of the match returns to vdd, which holds the far side of the detector's coupling cap at vdd at baseband, so the detector's gate follows its source (see RF input).
+
+![Supply rejection against frequency](psr.png)
+
+| Figure | typ | slow | fast | Unit |
+|---|---|---|---|---|
+| least rejection, 1 to 200 kHz | 38.3 | 36.7 | 39.8 | dB |
+| at 1 kHz | 39.4 | 37.2 | 41.4 | dB |
+| at 10 kHz | 38.3 | 36.7 | 39.8 | dB |
+| at 100 kHz | 39.0 | 37.4 | 40.3 | dB |
+| det's own ripple at 100 kHz, below the supply | 36.1 | 35.1 | 36.8 | dB |
+
+The plot and the table come from `python3 doc/plot_psr.py` on commit b094db7, on the extracted core with the match, the slicer and the bias tree from their schematics. The rejection is nearly flat over the band. It is set by the vbd reference and the detector's own output conductance. With det held by a large capacitor, the stages' own ripple referred to det is 36 dB or more at every corner (a scratch run at 1, 10, 100 and 200 kHz on the circuit before the vbd reference was widened), so the two paths are of the same size. Supply ripple of 1 mV at 100 kHz therefore appears as about 10 to 15 uV at det, a quarter to a third of the rms noise there. The project row holds at least 30 dB at every corner. A shunt coil returned to ground gives 7 dB at typ, worst at 200 kHz.
 
 ## Wake and recovery
 
@@ -263,13 +279,15 @@ At 10 kbps and -45 dBm without noise (model, `make low-rate`), a 100 us space af
 
 ## Regenerating this datasheet
 
-Run these from the project's root. The wake plot's simulation takes about 35 minutes on one core, and `--reuse` redraws it from the last run.
+Run these from the project's root, with build/venv/bin first on PATH (the Makefile does this for its own targets). The wake plot's simulation takes about 35 minutes on one core, and `--reuse` redraws it from the last run.
 
 ```
 signoff sim datasheet/datasheet.toml power_blocks --samples 0 --out build/datasheet/power
 python3 doc/datasheet_tables.py --values CI_RUN/bilowa/spec/values.csv --reports CI_RUN \
     --run "the clean-clone CI run of commit 3fb6a23 on 2026-12-23" --power build/datasheet/power
 python3 doc/plot_s11.py
+python3 doc/plot_psr.py
+signoff sim datasheet/datasheet.toml noise_split --corner typ --schematic
 python3 doc/plot_wake.py
 make model-samples ber false-wake low-rate
 python3 doc/plot_ber.py
