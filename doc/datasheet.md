@@ -180,7 +180,7 @@ At -20 dBm stage 1's output falls 180 to 280 mV below rest and a2 rises 320 to 4
 
 ![Wake bench at slow](wake_slow.png)
 
-The plot is drawn by doc/plot_wake.py from the wake_slow bench of datasheet/datasheet.toml at slow on the extracted core, with the match, the slicer and the bias tree from their schematics. The bench has the stimulus of benches/wake.sp and samples wake, sl, vth and det every 10 ns. The shaded span is the mark, and the dotted line marks wake low. The run on commit faec52a gives a delay of 0.236 us and a recovery of 2.67 us, as the wake bench of the CI run does at slow.
+The plot is drawn by doc/plot_wake.py from the wake_slow bench of datasheet/datasheet.toml at slow on the extracted core, with the match, the slicer and the bias tree from their schematics. The bench has the stimulus of benches/wake.sp and samples wake, sl, vth and det every 10 ns. The shaded span is the mark, and the dotted line marks wake low. The run on commit faec52a gives a delay of 0.236 us and a recovery of 2.67 us, as the wake bench of the CI run does at slow. The plot was not redrawn after the gate resistor, the bias filter and the match changed, so it shows the circuit of that commit.
 
 After the mark, sl does not stop at its rest level. It climbs past vth and ends the space 175 mV above it (24 mV at rest), and is still settling. A mark that follows within the space must therefore pull sl farther than from rest before wake rises. The bench was not run on a second mark.
 
