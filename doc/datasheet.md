@@ -204,11 +204,11 @@ The series coil is just short of resonating the 152 fF input of the extracted co
 
 | Corner | S11 at 2.4 GHz (dB) | Least S11 | Band below -8 dB (GHz) |
 |---|---|---|---|
-| typ | -35.7 | -39.5 dB at 2.402 GHz | 2.307 to 2.498 |
-| slow | -23.5 | -27.2 dB at 2.410 GHz | 2.317 to 2.504 |
-| fast | -27.0 | -27.4 dB at 2.402 GHz | 2.304 to 2.501 |
+| typ | -20.0 | -41.6 dB at 2.380 GHz | 2.296 to 2.464 |
+| slow | -26.2 | -46.8 dB at 2.390 GHz | 2.308 to 2.472 |
+| fast | -17.7 | -32.9 dB at 2.374 GHz | 2.286 to 2.460 |
 
-The plot and the table come from the s11_sweep bench of datasheet/datasheet.toml on commit faec52a (doc/plot_s11.py), on the extracted core with the match from its schematic. S11 at 2.4 GHz agrees with the s11 row of the CI run.
+The plot and the table come from the s11_sweep bench of datasheet/datasheet.toml on commit b094db7 (doc/plot_s11.py), on the extracted core with the match from its schematic. The series coil was centred at 2.40 GHz before the vbd reference was widened to 18 um, which raised the detector's current and its gate capacitance and moved the minimum 10 to 26 MHz lower. The coils were not resized after that, and S11 at 2.4 GHz stays at -17.7 dB or lower.
 
 ## Chain gain
 
