@@ -3,7 +3,7 @@
 .subckt detector rf det vbd vdd vss
 
 * carrier coupling, 5 pF with its bottom plate on rf
-* The bottom plate's 30 fF to the substrate then loads the match side, and the match is tuned on it.
+* The bottom plate's 35 fF to the tied shield below it then loads the match side, and the match is tuned on it.
 XCc g rf cap_cmim w=57.7u l=57.7u
 
 * gate bias from the tree, 40 kohm of rhigh

@@ -94,7 +94,7 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | Cell | File | Ports | Contents |
 |---|---|---|---|
 | match | ip/match.sp | rfin rf vdd vss | 5 pF DC block at the pad, shunt coil to vdd and series coil with Q 15 (off the core), pad estimate |
-| detector | ip/detector.sp | rf det vbd vdd vss | 5 pF coupling cap, 20 kohm gate bias, PMOS detector at 2 uA, NMOS diode load, carrier filter |
+| detector | ip/detector.sp | rf det vbd vdd vss | 5 pF coupling cap, 40 kohm gate bias, PMOS detector at 2 uA, NMOS diode load, carrier filter |
 | gain_stage | ip/gain_stage.sp | in out vs vbl vcl vdd vss | M1 input, M2 source, M3 load of seven unit fingers in series (A0 of 35), M4 injection sink on 300 kohm, M5 output clamp |
 | servo | ip/servo.sp | inp inn vs vbt vdd vss | PMOS-input OTA on a 7 nA tail, four-high mirror, 45 pF Cint |
 | core | ip/core.sp | rf det a1 a2 sl vbd vref vbl vblf vbt vcl vdd vss | the detector and three gain stages, each with its servo |
@@ -106,13 +106,13 @@ The sizes are derived by the scripts in `sizing/` (`make sizing`), which run ngs
 
 ## Layout
 
-The detector, the gain stage, the servo and the core are drawn by the Magic Tcl scripts in `layout/`, from the kit's device generators. `make layout` writes their GDS into `build/layout/`, and nothing drawn is committed. The core places one drawn detector and three drawn gain stages, each beside its servo, and brings every port to its left edge. The coupling cap's bottom plate faces rf, so its 33 fF to the substrate loads the match, on which the coils are tuned, and not the detector gate.
+The detector, the gain stage, the servo and the core are drawn by the Magic Tcl scripts in `layout/`, from the kit's device generators, with the drawing helpers shared in `layout/draw.tcl`. `make layout` writes their GDS into `build/layout/`, and nothing drawn is committed. The core places one drawn detector and three drawn gain stages, each beside its servo, and brings every port to its left edge. The coupling cap's bottom plate faces rf, so its 35 fF to the tied shield loads the match, on which the coils are tuned, and not the detector gate.
 
 | Cell | Placement |
 |---|---|
-| detector | Cc as a 2 x 2 MIM array, the detector, load, bias resistor and carrier filter in a row above it |
+| detector | Cc as a 2 x 2 MIM array over a p+ tap sheet tied to vss, with a ring of taps 2 um outside it, and the detector, load, bias resistor and carrier filter in a row above it |
 | gain_stage | M1 and M3 unit fingers interdigitated in one row with a dummy at each end, M2, M5 and M4 above, M4's resistor in two segments |
-| servo | input pair in one row (dummy, A, B, B, A, dummy), the two mirror stacks interleaved, Cint as a 3 x 3 MIM array |
+| servo | input pair (dummy, A, B, B, A, dummy) and the two mirror stacks (dummy, 1 2 2 1 1 2 2 1, dummy, dummies tied to vss) in rows along Cint's lower edge, 4 um clear of the 3 x 3 MIM array, with no device under it |
 | core | three servos and the detector in a 2 x 2 grid, the three stages stacked beside the detector |
 
 ![Drawn core](doc/core.png)

@@ -145,6 +145,10 @@ Met while drawing the detector, gain stage, servo and core in Magic from the kit
 - A row in a configuration of kind analog fails while its bench simulates any cell from its schematic, so the block benches make their bias lines from diode fixtures in the deck.
 - The extracted core is flat, so a probe of a servo's tail reads `xdut.xcore.xservo1_tail`, not `xdut.xcore.xservo1.tail`.
 
+- `make layout` draws every `layout/*.tcl`, so the shared helper file `layout/draw.tcl` is filtered out of the Makefile's list of cells.
+- Coordinates rounded in Tcl before Magic saw them left 5 nm jogs between cells, because Magic rounds a value such as 1.23749999 up where Tcl's `round()` rounds it down. In the core this gave M1.b notches and LVS opens, so the helpers pass raw values and let Magic round.
+- KLayout's LU.d1 lets a substrate tie's Activ reach no more than 6 um from a contact, so the p+ sheet under Cc carries a grid of single contacts under the plates. A Metal1 shield plate would have added about 11 fF on rf by Magic's coefficients (not run), against 1.8 fF for the tap sheet, and would have detuned the match. The sheet costs about 3% of detector step (signoff/detector.toml, 1.423 against 1.461 mV at typ).
+
 ## Behavioural model
 
 The model bench (`python3 -m bilowa_model.bench`, listed as the bench `model`) fits the Verilog-A modules in model/ to block runs of the same cells at the same corner, and then simulates the model's chain. These failures were met while building it.
