@@ -37,3 +37,47 @@ Commit 3fb6a23, which carries the shorter sens tone, the loop bench's wiring, th
 ## Third clean-clone run
 
 Commit 208f10f, which adds the model bench and the detector-reference fault, was run the same way. It ended with exit code 0 after 3,837 s of wall time. The CPU time was not measured in this run. signoff/bilowa.toml ended `SIGNOFF PASS`, with model_gain at 0.14, 0.37 and 0.05 dB at typ, slow and fast and both faults caught (faults check 198 s). The four cell configurations ended `SIGNOFF PASS`. The README and datasheet tables still come from the run of commit 3fb6a23.
+
+## Carrier benches with a 2 ns step limit
+
+The carrier benches held the time step to 20 ps from start to end, while the carrier is on for only part of each run. The wake and pattern benches now hold it to 2 ns, so ngspice takes 2 ns steps at rest and in the spaces and about 12 ps steps under the carrier, as before (design notes, "Carrier time step"). The sens bench and the model's detector block end their tone at 1.5 us instead of 2 us and average det from 1.4 to 1.5 us. They and the detector_step bench keep the 20 ps limit, because their tone starts after 0.1 us and a larger limit there moved the responsivity by up to 0.9% for 3% fewer points.
+
+Each bench was run alone at each corner with `signoff sim CONFIG BENCH --corner X -j 1` under `/usr/bin/time`, before and after the change, on the extracted core (detector_step on the extracted detector). The runs shared the 8-core development machine with up to two more of these runs and with other simulations (load average 4 to 15). CPU is user plus sys of the whole command, which includes about 2 s for the core's extraction.
+
+| Bench | Corner | Carrier (us) before / after | Carrier off at 20 ps (us) before / after | CPU before (s) | CPU after (s) |
+|---|---|---|---|---|---|
+| wake | typ | 5.05 / 5.05 | 5.45 / 0 | 2,024 | 1,478 |
+| wake | slow | 5.05 / 5.05 | 5.45 / 0 | 1,965 | 1,502 |
+| wake | fast | 5.05 / 5.05 | 5.45 / 0 | 2,053 | 1,620 |
+| pattern | typ | 10.05 / 10.05 | 10.45 / 0 | 3,835 | 3,036 |
+| sens | typ | 1.9 / 1.4 | 0.1 / 0.1 | 524 | 430 |
+| sens | slow | 1.9 / 1.4 | 0.1 / 0.1 | 556 | 442 |
+| sens | fast | 1.9 / 1.4 | 0.1 / 0.1 | 538 | 389 |
+| model (detector block in it) | typ | 1.9 / 1.4 | 0.1 / 0.1 | 234 | 185 |
+| model | slow | 1.9 / 1.4 | 0.1 / 0.1 | 240 | 180 |
+| model | fast | 1.9 / 1.4 | 0.1 / 0.1 | 236 | 171 |
+| model, rerun by the detector_reference_halved fault | each corner | as above | as above | 710 in all | 536 in all |
+| detector_step (signoff/detector.toml) | typ, slow, fast | 1.4 | 0.1 | 47, 36, 37 | unchanged |
+
+Every figure that these benches print moved by less than 0.35% at the corners compared (wake at typ, slow and fast, pattern at typ, sens and the model at all three). The largest moves were in the wake bench: the detector step (+0.35% at typ, +0.32% at fast, -0.09% at slow), stage 1's swing (+0.26% at typ) and the recovery (+0.08% at typ and fast, -0.22% at slow). The sens responsivity moved by -0.05% at most (slow), the model's by -0.03%, and the pattern bench's figures did not change in their printed digits. The wake bench's fractions (high_frac 0.9999970, low_frac 1.15e-6 at typ) did not change in their printed digits. Figures of a few uV from rest (sl_up_mv, a2_down_mv) moved by 0.3 uV or less, and no row is judged on them.
+
+The other benches were timed one run each in the same way. The two mismatch rows of the ac bench share their runs.
+
+| Bench or configuration | Runs in CI | CPU a run (s) | CPU in CI (s) |
+|---|---|---|---|
+| power | 1 | 10.8 | 11 |
+| ac, gain and band rows | 3 | 2.0 | 6 |
+| ac, gain_mismatch and band_low_mismatch (30 samples, slow and fast, 0 and 70 C) | 120 | 2.0 | 240 |
+| offset, slicer_offset (30 samples, slow, 0 and 70 C) | 60 | 2.2 | 132 |
+| s11 | 3 | 5.0 | 15 |
+| loop | 3 | 5.3 | 16 |
+| startup | 3 | 117, 127, 120 | 364 |
+| fault servo_inputs_swapped (`make layout`, then ac at each corner) | 1 | about 30 (not timed) | 30 |
+| `signoff run signoff/detector.toml` | 1 | 141 | 141 |
+| `signoff run signoff/gain_stage.toml` | 1 | 17 | 17 |
+| `signoff run signoff/servo.toml` | 1 | 22 | 22 |
+| `signoff run signoff/core.toml` | 1 | 25 | 25 |
+
+With these figures a CI run takes about 14,000 s of CPU before the change and 11,050 s after it, of which 10,200 s are the spec runs of signoff/bilowa.toml. On two cores `signoff run` starts two runs at a time. If they start in the order of the rows (power, ac, sens, s11, offset, wake, pattern, loop, startup, model, then the mismatch runs), the spec runs take 5,360 s, the faults 360 s, and the cell configurations, pytest and `make layout` about 270 s, so the whole CI is estimated at 100 minutes, against 127 minutes before the change. The pattern run alone takes 51 minutes of one core.
+
+This estimate is not yet inside 90 minutes, and it rests on CPU times from a shared machine. The committed wake bench, run again at typ beside the committed pattern bench and up to ten other simulations, gave the same figures in 1,594 s of CPU against 1,478 s for the first run, so a run's CPU time moves by about 8% with the load. A wake run at slow took 22 minutes alone against 32 minutes among eight runs in the first clean-clone run, and two runs on two cores should be closer to the first. At 85% of the CPU times above the estimate is 86 minutes, and at 75% it is 76 minutes. Only a CI run under `taskset -c 0,1` can settle it, and none was made for this section.

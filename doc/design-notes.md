@@ -98,7 +98,7 @@ An RC of 10 Mohm and 5 pF on XMn2's gate was tried. It lowered the total only fr
 
 On the detector with a 2.4 GHz tone at typ, a maximum step of 20, 30, 40 and 50 ps gave the same detector step (5.8031 to 5.8032 mV) and the same run time. The simulator takes about 14 ps steps on its own truncation-error control (72,000 accepted points a microsecond on the whole receiver), so the limit never binds. reltol=1e-3 halved the run time but moved the detector step by 24%. A looser truncation tolerance (trtol=20 against the default 7) took 24% fewer points and moved the step by 0.9% at typ, but by 3.6% at slow and 4.3% at fast, which is past the 2% allowed for a coarser step. The project keeps reltol=1e-4 and the default trtol in the carrier benches.
 
-On the present circuit the limit binds at rest and in the spaces, where a 20 ps limit took about 40% of the points of a carrier bench. The wake and pattern benches now hold the step to 2 ns, and ngspice then takes 2 ns steps through the rest and the space. At the envelope's first breakpoint it cuts the step to land on it and restarts near 23 ps, so the carrier is resolved from its first cycle, and 8 ns after the last breakpoint the step is back at 2 ns. Under the carrier the truncation-error control takes 11.9 ps steps on average with either limit (wake bench, typ, 424,000 points over the 5.05 us of carrier, or 84,000 a microsecond). The figures of the wake bench at typ and fast moved by at most 0.35% (detector step), and the recovery by 0.08%.
+On the present circuit the limit binds at rest and in the spaces, where a 20 ps limit took about 40% of the points of a carrier bench. The wake and pattern benches now hold the step to 2 ns, and ngspice then takes 2 ns steps through the rest and the space. At the envelope's first breakpoint it cuts the step to land on it and restarts near 23 ps, so the carrier is resolved from its first cycle, and 8 ns after the last breakpoint the step is back at 2 ns. Under the carrier the truncation-error control takes 11.9 ps steps on average with either limit (wake bench, typ, 424,000 points over the 5.05 us of carrier, or 84,000 a microsecond). The figures of the wake bench at typ, slow and fast moved by 0.35% at most (the detector step at typ), and the recovery by 0.22% at most (slow).
 
 The carrier figures depend on the step sequence under the carrier, which a larger limit changes even where it never binds. A deck of the match and the drawn detector with the fixture bias of the detector_step bench, with a -40 dBm mark from 0.5 to 2.1 us at typ, gave these detector steps:
 
@@ -109,7 +109,7 @@ The carrier figures depend on the step sequence under the carrier, which a large
 | 10 ps | 352,000 | 4.610 |
 | 5 ps | 700,000 | 4.699 |
 
-The carrier benches therefore read the detector step 3.6 to 4.3% below a 5 ps step, and a change of the step history alone moves it by up to 0.9% either way. Tone benches that start the tone after 0.1 us (sens, detector_step and the model's detector block) keep the 20 ps limit, because a 2 ns limit saved only 3% of their points there and moved the responsivity by up to 0.9% (sens at fast +0.91%, the model's block at fast -0.93%).
+With the benches' settings this deck reads the detector step 3.6 to 4.3% below a 5 ps step, and a change of the step history alone moves it by up to 0.9% either way. Tone benches that start the tone after 0.1 us (sens, detector_step and the model's detector block) keep the 20 ps limit, because a 2 ns limit saved only 3% of their points there and moved the responsivity by up to 0.9% (sens at fast +0.91%, the model's block at fast -0.93%).
 
 ## Layout traps
 
