@@ -80,4 +80,4 @@ The other benches were timed one run each in the same way. The two mismatch rows
 
 With these figures a CI run takes about 14,000 s of CPU before the change and 11,050 s after it, of which 10,200 s are the spec runs of signoff/bilowa.toml. On two cores `signoff run` starts two runs at a time. If they start in the order of the rows (power, ac, sens, s11, offset, wake, pattern, loop, startup, model, then the mismatch runs), the spec runs take 5,360 s, the faults 360 s, and the cell configurations, pytest and `make layout` about 270 s, so the whole CI is estimated at 100 minutes, against 127 minutes before the change. The pattern run alone takes 51 minutes of one core.
 
-This estimate is not yet inside 90 minutes, and it rests on CPU times from a shared machine. The committed wake bench, run again at typ beside the committed pattern bench and up to ten other simulations, gave the same figures in 1,594 s of CPU against 1,478 s for the first run, so a run's CPU time moves by about 8% with the load. A wake run at slow took 22 minutes alone against 32 minutes among eight runs in the first clean-clone run, and two runs on two cores should be closer to the first. At 85% of the CPU times above the estimate is 86 minutes, and at 75% it is 76 minutes. Only a CI run under `taskset -c 0,1` can settle it, and none was made for this section.
+This estimate is not yet inside 90 minutes, and it rests on CPU times from a shared machine. The committed wake bench, run again at typ beside the committed pattern bench and up to ten other simulations, gave the same figures in 1,594 s of CPU against 1,478 s for the first run, and the committed pattern bench gave its figures unchanged in 3,118 s against 3,036 s, so a run's CPU time moves by up to 8% with the load. A wake run at slow took 22 minutes alone against 32 minutes among eight runs in the first clean-clone run, and two runs on two cores should be closer to the first. At 85% of the CPU times above the estimate is 86 minutes, and at 75% it is 76 minutes. Only a CI run under `taskset -c 0,1` can settle it, and none was made for this section.
