@@ -40,7 +40,7 @@ Commit 208f10f, which adds the model bench and the detector-reference fault, was
 
 ## Carrier benches with a 2 ns step limit
 
-The carrier benches held the time step to 20 ps from start to end, while the carrier is on for only part of each run. The wake and pattern benches now hold it to 2 ns, so ngspice takes 2 ns steps at rest and in the spaces and about 12 ps steps under the carrier, as before (design notes, "Carrier time step"). The sens bench and the model's detector block end their tone at 1.5 us instead of 2 us and average det from 1.4 to 1.5 us. They and the detector_step bench keep the 20 ps limit, because their tone starts after 0.1 us and a larger limit there moved the responsivity by up to 0.9% for 3% fewer points.
+The carrier benches held the time step to 20 ps from start to end, while the carrier is on for only part of each run. The wake and pattern benches now hold it to 2 ns, so ngspice takes 2 ns steps at rest and in the spaces and about 12 ps steps under the carrier, as before (design notes, "Carrier time step"). The sens bench and the model's detector block were also timed with their tone ended at 1.5 us and det averaged from 1.4 to 1.5 us, which the table below shows as after. That cut was not kept: the detector's gate resistor went from 20 to 40 kohm after these runs, which lengthens the gate's time constant from about 0.3 to 0.4 us, and the 1.4 us window was not checked again, so both decks still run their tone to 2 us. They and the detector_step bench keep the 20 ps limit, because their tone starts after 0.1 us and a larger limit there moved the responsivity by up to 0.9% for 3% fewer points.
 
 Each bench was run alone at each corner with `signoff sim CONFIG BENCH --corner X -j 1` under `/usr/bin/time`, before and after the change, on the extracted core (detector_step on the extracted detector). The runs shared the 8-core development machine with up to two more of these runs and with other simulations (load average 4 to 15). CPU is user plus sys of the whole command, which includes about 2 s for the core's extraction.
 
