@@ -212,7 +212,10 @@ simulate the extracted core.
      - An 18 Mohm and 22 pF filter on the NMOS mirror gate line takes the host diode out of
        the band. The vbd reference is 2 um long, stage 1's bias filter carries 20 pF, and
        the detector gate resistor is 40 kohm, which raised the responsivity. Four attempts
-       and their figures are in the design notes. The -53 dBm aim is missed at fast.
+       and their figures are in the design notes. The estimate is -52.8, -53.6 and
+       -51.5 dBm at typ, slow and fast in the CI run of commit b094db7, so the -53 dBm aim
+       is missed at typ and fast and the -52 dBm stretch row at fast. The best figures
+       reached, -53.3, -54.1 and -52.0 dBm, gave up 0.8 dB of gain at fast.
      - sens bench (sensitivity rows), datasheet/noise_split.sp
    * - W5
      - Supply ripple in the band reached det nearly unattenuated (7 dB of rejection at

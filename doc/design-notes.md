@@ -104,8 +104,9 @@ Each attempt below was judged with the noise split bench on the extracted core (
 2. XMp2 at 2 um against 1 um, at the detector's W/L. The noise at sl fell to 182 mV at typ and 129 mV at fast. At 3 um it fell to 177 and 125 mV, and the sens figures moved by less than 0.1 dB, so 2 um was kept to stay closer to the detector's own length. With attempts 1 and 2 the sens bench gave -52.9, -53.8 and -51.4 dBm.
 3. Stage 1's source bias filter went from 5 pF to 20 pF, because its two rhigh segments made 7% of the noise at fast. The noise at sl fell another 4%.
 4. The detector's gate resistor went from 20 to 40 kohm. It is the gate's main RF loss, and the responsivity rose from 49.8 to 53.7 kV/W at typ and from 41.7 to 46.5 kV/W at fast (sens bench). The gate's return after a mark then has a time constant near 0.4 us instead of 0.3 us. The sens bench gave -53.3, -54.1 and -52.0 dBm at typ, slow and fast.
+5. The 2 um reference at the detector's W/L left the detector 10% short of twice its current and det 4 mV under vref, and the chain gain at fast fell from 69.35 to 68.55 dB, which takes most of the margin of gain_mismatch at fast and 70 C (67.8 dB at the worst sample before). XMp2 went to 18 um, which puts det 2 to 5 mV above vref and gives 69.6 dB at fast. The detector's higher current lowers its responsivity, and the shield that was drawn under Cc at the same time costs about 3% of detector step. The clean-clone CI run of commit b094db7 gave -52.8, -53.6 and -51.5 dBm at typ, slow and fast (responsivity 48.5, 55.5 and 41.4 kV/W, noise 41.5, 38.7 and 47.3 uV referred to det).
 
-So the -52 dBm stretch row is met at every corner, but only by 0.04 dB at fast, and the -53 dBm aim is missed at fast. What is left at fast (noise split, schematic) is the vbd diode (21%, two thirds white), the detector (18%), stage 1's M1 and M2 (27%) and the vbd mirror (9.5%), all shot or channel noise of devices that carry the signal's own bias. Lowering them needs more current in the detector and its reference, or a lower gm/Id in stage 1's M2, which is drawn. Neither was tried here.
+The best figures reached are those of attempt 4, -53.3, -54.1 and -52.0 dBm, on the unshielded detector with the narrower reference. The shipped circuit keeps the gain margin instead, so the -52 dBm stretch row is missed at fast by 0.5 dB, and the -53 dBm aim is missed at typ and fast. The series coil was not resized after attempt 5 moved the S11 minimum to 2.38 GHz, because a scratch ac run showed that centring it changes the gate voltage by under 1%. After attempt 4, what was left at fast (noise split, schematic) was the vbd diode (21%, two thirds white), the detector (18%), stage 1's M1 and M2 (27%) and the vbd mirror (9.5%), all shot or channel noise of devices that carry the signal's own bias. Lowering them needs more current in the detector and its reference, or a lower gm/Id in stage 1's M2, which is drawn. Neither was tried here.
 
 ## Supply ripple through the detector gate
 
