@@ -61,7 +61,7 @@ After that run the servo bench was changed to take vref from a replica diode and
 
 The plot is drawn by `make plots` (doc/plot_gain.py) from the ac bench at each corner on the extracted core. The dotted lines mark the 66 dB gain row and the 3 kHz and 120 kHz band rows.
 
-The raw wake bit is not quiet at rest. At typ the rms noise at sl is 247 mV against a rest offset X of 24.3 mV (sens bench in the same CI run, an estimate from .noise), so the bit toggles on noise without a carrier. This cannot be fixed within the locked rows and 12 uW, and the wake-pattern correlator that follows is meant to reject such false wakes.
+The raw wake bit is not quiet at rest. At typ the rms noise at sl is 192 mV against a rest offset X of 24.3 mV (sens bench in the same CI run, an estimate from .noise), so the bit toggles on noise without a carrier. This cannot be fixed within the locked rows and 12 uW, and the wake-pattern correlator that follows is meant to reject such false wakes.
 
 ## Getting started
 
@@ -146,7 +146,7 @@ Each drawn cell has a bench of its own in a configuration of kind analog, with i
 | signoff/servo.toml | servo_offset: DC sweep of the OTA at its rest point | servo_offset, 2 mV or less |
 | signoff/core.toml | core_gain: the core from det to sl with its bias from fixtures | core_gain, 66 dB or more |
 
-The sensitivity is an estimate from .noise, because ngspice devices are silent in transient. It is 6.2 times the rms noise at sl from 100 Hz to 1 MHz, referred back by the 10 kHz chain gain and divided by the detector responsivity from the tone. At typ the bench finds 53.6 uV rms referred to det and a responsivity of 46.6 kV/W (clean-clone CI run, extracted core).
+The sensitivity is an estimate from .noise, because ngspice devices are silent in transient. It is 6.2 times the rms noise at sl from 100 Hz to 1 MHz, referred back by the 10 kHz chain gain and divided by the detector responsivity from the tone. At typ the bench finds 41.5 uV rms referred to det and a responsivity of 48.5 kV/W (clean-clone CI run of commit b094db7, extracted core).
 
 `make crossings` runs the short benches once, outside CI, at the crossings of the ranges (slow at 70 C, fast at 1.08 V and 70 C, each MOS corner with the opposite passives), the startup bench at slow and 70 C, and the wake bench at -20 dBm at typ, slow and fast. Its configuration is `crossings/crossings.toml`, and doc/crossings.md records the runs.
 

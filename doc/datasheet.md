@@ -118,16 +118,16 @@ The detector and the bias tree take about half of the supply, and each gain stag
 
 ## Noise
 
-The noise figures below come from the sens bench of the clean-clone CI run of commit 3fb6a23 on 2026-12-23, on the extracted core.
+The noise figures below come from the sens bench of the clean-clone CI run of commit b094db7 on 2026-12-23, on the extracted core.
 
 | Figure | typ | slow | fast | Unit |
 |---|---|---|---|---|
-| rms noise at sl, 100 Hz to 1 MHz | 247.0 | 279.5 | 182.5 | mV |
-| the same, referred to det | 53.6 | 48.9 | 62.2 | uV |
-| chain gain at 10 kHz | 4609 | 5710 | 2935 | V/V |
-| detector responsivity | 46.6 | 53.7 | 39.0 | kV/W |
+| rms noise at sl, 100 Hz to 1 MHz | 192.4 | 220.4 | 143.1 | mV |
+| the same, referred to det | 41.5 | 38.7 | 47.3 | uV |
+| chain gain at 10 kHz | 4634 | 5700 | 3024 | V/V |
+| detector responsivity | 48.5 | 55.5 | 41.4 | kV/W |
 | rest offset of sl above vth (X) | 24.3 | 24.2 | 26.1 | mV |
-| sensitivity estimate | -51.5 | -52.5 | -50.1 | dBm |
+| sensitivity estimate | -52.8 | -53.6 | -51.5 | dBm |
 
 The contributors are split by datasheet/noise_split.sp, a .noise run at sl with each device's part, whose post script adds each device's generators into white, flicker and gate-current noise. Run on the schematic at typ with `signoff sim datasheet/datasheet.toml noise_split --corner typ --schematic` on commit b094db7, it gives 203 mV at sl in all (192 mV on the extracted core). The largest shares were these:
 
