@@ -15,28 +15,31 @@ Each row is judged by `signoff` at the three corners: typ (tt, 1.2 V, 27 C), slo
 
 <!-- results: written by doc/results_table.py -->
 
-Figures from the clean-clone CI run of commit 9c0a6ea on 2026-12-23 (`CI=true bash .ci/run`). Each bench simulates the extracted layout of the drawn cells, and the match, the slicer and the bias tree, which are not drawn, from their schematics.
+Figures from the clean-clone CI run of commit b094db7 on 2026-12-23 (`CI=true bash .ci/run` pinned to six cores; the cell configurations were run in the same clone after it). Each bench simulates the extracted layout of the drawn cells, and the match, the slicer and the bias tree, which are not drawn, from their schematics.
 A corner's figure is its worst value over temperature and mismatch samples.
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
-| power (uW) | at most 12 | 9.914 |  |  | extracted core | met |
-| power_stretch (uW) | at most 6 | 9.914 (unmet) |  |  | extracted core | unmet, stretch |
-| gain (dB) | at least 66 | 73.27 | 75.13 | 69.35 | extracted core | met |
-| band_low (kHz) | at most 3 | 1.459 | 1.213 | 1.603 | extracted core | met |
-| band_high (kHz) | at least 120 | 204.6 | 188.7 | 234.1 | extracted core | met |
-| sensitivity (dBm) | at most -45 | -51.47 | -52.48 | -50.05 | extracted core | met |
-| sensitivity_stretch (dBm) | at most -52 | -51.47 (unmet) | -52.48 | -50.05 (unmet) | extracted core | unmet, stretch |
-| s11 (dB) | at most -8 | -35.7 | -23.53 | -27.04 | extracted core | met |
-| slicer_offset (mV) | at most 40 |  | 31.9 |  | extracted core | met |
+| power (uW) | at most 12 | 9.858 |  |  | extracted core | met |
+| power_stretch (uW) | at most 6 | 9.858 (unmet) |  |  | extracted core | unmet, stretch |
+| gain (dB) | at least 66 | 73.32 | 75.12 | 69.61 | extracted core | met |
+| band_low (kHz) | at most 3 | 1.473 | 1.223 | 1.625 | extracted core | met |
+| band_high (kHz) | at least 120 | 229.9 | 215 | 257.7 | extracted core | met |
+| sensitivity (dBm) | at most -45 | -52.75 | -53.64 | -51.5 | extracted core | met |
+| sensitivity_stretch (dBm) | at most -52 | -52.75 | -53.64 | -51.5 (unmet) | extracted core | unmet, stretch |
+| s11 (dB) | at most -8 | -19.98 | -26.22 | -17.75 | extracted core | met |
+| slicer_offset (mV) | at most 40 |  | 34.94 |  | extracted core | met |
 | wake_high | at least 0.9 | 1 | 1 | 0.9998 | extracted core | met |
-| wake_low | at most 0.1 | 1.154e-06 | 1.554e-07 | 9.268e-06 | extracted core | met |
+| wake_low | at most 0.1 | 1.154e-06 | 1.554e-07 | 9.269e-06 | extracted core | met |
 | pattern | at least 0.9 | 1 |  |  | extracted core | met |
-| servo_stability (deg) | at least 45 | 89.61 | 89.68 | 89.51 | extracted leaf cells | met |
-| startup (ms) | at most 50 | 7.323 | 11.16 | 4.347 | extracted core | met |
-| model_gain (dB) | at most 1.5 |  |  |  |  | not run, no bench yet |
-| gain_mismatch (dB) | at least 66 |  | 70.09 | 67.79 | extracted core | met |
-| band_low_mismatch (kHz) | at most 3 |  | 1.287 | 2.145 | extracted core | met |
+| servo_stability (deg) | at least 45 | 89.6 | 89.67 | 89.55 | extracted leaf cells | met |
+| startup (ms) | at most 50 | 7.91 | 12.05 | 4.663 | extracted core | met |
+| model_gain (dB) | at most 1.5 | 0.166 | 0.3245 | 0.1913 | model against extracted core | met |
+| gain_mismatch (dB) | at least 66 |  | 69.39 | 67.4 | extracted core | met |
+| band_low_mismatch (kHz) | at most 3 |  | 1.316 | 2.195 | extracted core | met |
+| model_chain_gain (dB) | at least 66 | 73.15 | 74.79 | 69.42 | model from extracted blocks | met |
+| supply_rejection (dB) | at least 30 | 38.29 | 36.67 | 39.78 | extracted core | met |
+| power_front_end (uW) | at most 10.5 | 9.858 |  |  | extracted core | met |
 
 <!-- end of results -->
 
@@ -44,18 +47,17 @@ The drawn cells each have a configuration of their own with one row on the cell 
 
 <!-- cells: written by doc/results_table.py -->
 
-Figures from the clean-clone CI run of commit 9c0a6ea on 2026-12-23 (`CI=true bash .ci/run`), one configuration of kind analog for each cell, on its extracted layout.
+Figures from the clean-clone CI run of commit b094db7 on 2026-12-23 (`CI=true bash .ci/run` pinned to six cores; the cell configurations were run in the same clone after it), one configuration of kind analog for each cell, on its extracted layout.
 
 | Cell | Area (um2) | Wiring (fF) | Row | Limit | typ | slow | fast | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| detector | 8152 | 125 | detector_step (mV) | at least 1.1 | 1.461 | 1.605 | 1.261 | PASS |
-| gain_stage | 886 | 83 | stage_gain (dB) | at least 21 | 24.09 | 24.62 | 22.66 | PASS |
-| servo | 32257 | 196 | servo_offset (mV) | at most 2 | 0.7604 | 0.4973 | 1.923 | PASS |
-| core | 140978 | 1106 | core_gain (dB) | at least 66 | 72.76 | 74.48 | 68.82 | PASS |
+| detector | 8560 | 129 | detector_step (mV) | at least 1.1 | 1.544 | 1.631 | 1.418 | PASS |
+| gain_stage | 886 | 83 | stage_gain (dB) | at least 21 | 24.09 | 24.62 | 22.65 | PASS |
+| servo | 35299 | 181 | servo_offset (mV) | at most 2 | 0.4159 | 0.4629 | 1.061 | PASS |
+| core | 153907 | 1062 | core_gain (dB) | at least 66 | 72.74 | 74.46 | 68.8 | PASS |
 
 <!-- end of cells -->
 
-After that run the servo bench was changed to take vref from a replica diode and to hold the servo output at the rest level of its own corner (a replica of M4 and its resistor), where it had used fixed 0.33 V and 0.45 V. `signoff run signoff/servo.toml` then gives 0.42, 0.46 and 1.06 mV at typ, slow and fast.
 
 ![Chain gain at the three corners](doc/chain_gain.png)
 
