@@ -58,7 +58,6 @@ Figures from the clean-clone CI run of commit b094db7 on 2026-12-23 (`CI=true ba
 
 <!-- end of cells -->
 
-
 ![Chain gain at the three corners](doc/chain_gain.png)
 
 The plot is drawn by `make plots` (doc/plot_gain.py) from the ac bench at each corner on the extracted core. The dotted lines mark the 66 dB gain row and the 3 kHz and 120 kHz band rows.

@@ -81,3 +81,16 @@ The other benches were timed one run each in the same way. The two mismatch rows
 With these figures a CI run takes about 14,000 s of CPU before the change and 11,050 s after it, of which 10,200 s are the spec runs of signoff/bilowa.toml. On two cores `signoff run` starts two runs at a time. If they start in the order of the rows (power, ac, sens, s11, offset, wake, pattern, loop, startup, model, then the mismatch runs), the spec runs take 5,360 s, the faults 360 s, and the cell configurations, pytest and `make layout` about 270 s, so the whole CI is estimated at 100 minutes, against 127 minutes before the change. The pattern run alone takes 51 minutes of one core.
 
 This estimate is not yet inside 90 minutes, and it rests on CPU times from a shared machine. The committed wake bench, run again at typ beside the committed pattern bench and up to ten other simulations, gave the same figures in 1,594 s of CPU against 1,478 s for the first run, and the committed pattern bench gave its figures unchanged in 3,118 s against 3,036 s, so a run's CPU time moves by up to 8% with the load. A wake run at slow took 22 minutes alone against 32 minutes among eight runs in the first clean-clone run, and two runs on two cores should be closer to the first. At 85% of the CPU times above the estimate is 86 minutes, and at 75% it is 76 minutes. Only a CI run under `taskset -c 0,1` can settle it, and none was made for this section.
+
+## Clean-clone runs of commit b094db7
+
+Commit b094db7 carries the bias filter, the match with its shunt coil to vdd, the psr bench and its fault, the 2 ns step limit of the wake and pattern benches, and the redrawn servo and detector. Two clean clones of it, each with the shared folder beside it and an empty HOME, were run at the same time with `CI=true bash .ci/run` under `/usr/bin/time`, one pinned to cores 0 and 1 (`taskset -c 0,1`) and one to cores 2 to 7. An 8-core run was not made, because the two runs one after the other would not have ended within the session.
+
+| Run | Wall time | CPU, user plus sys | Result |
+|---|---|---|---|
+| six cores (2 to 7) | 4,449 s (74 minutes) | 11,769 s (196 CPU-minutes) | spec 18 of 18 passed in 4,408 s, faults failed (see below), exit 2 |
+| two cores (0 and 1) | TWO_CORE_WALL | TWO_CORE_CPU | TWO_CORE_RESULT |
+
+The six-core run failed in the faults check, because tests/faults/detector_reference_halved.patch no longer applied to the bias tree once its mirror gates moved to the filtered line. The other two faults were caught. The make target stops at the first configuration that fails, so the four cell configurations were run afterwards in the same clone, and each ended `SIGNOFF PASS`. The patch was then regenerated (commit after b094db7) and checked on a patched copy with `signoff sim signoff/bilowa.toml model --corner typ,fast`, where FAULT_CHECK. No whole CI run was made on the regenerated patch.
+
+On two cores the pattern bench sets the wall time. signoff starts the runs in the order of the rows, so the pattern run starts only after the three wake runs have shared the two cores, and then holds one core for about 50 minutes on its own. The run had passed 90 minutes while it was still in the pattern bench, so the 90-minute budget is not met, and it stands in signoff/pending as ci_two_cores. Levers not yet taken, each needing its own comparison: aiming the detector-reference fault at the gain row, which its patch collapses as well, instead of rerunning the model bench at every corner (about 9 CPU-minutes); taking the responsivity from the match and drawn detector with the core's rf wiring added (about 16 CPU-minutes, read 1.2% high without the wiring); and the sens and model tones ended at 1.5 us, checked again on the 40 kohm gate resistor (about 10 CPU-minutes).
