@@ -91,6 +91,6 @@ Commit b094db7 carries the bias filter, the match with its shunt coil to vdd, th
 | six cores (2 to 7) | 4,449 s (74 minutes) | 11,769 s (196 CPU-minutes) | spec 18 of 18 passed in 4,408 s, faults failed (see below), exit 2 |
 | two cores (0 and 1) | TWO_CORE_WALL | TWO_CORE_CPU | TWO_CORE_RESULT |
 
-The six-core run failed in the faults check, because tests/faults/detector_reference_halved.patch no longer applied to the bias tree once its mirror gates moved to the filtered line. The other two faults were caught. The make target stops at the first configuration that fails, so the four cell configurations were run afterwards in the same clone, and each ended `SIGNOFF PASS`. The patch was then regenerated (commit after b094db7) and checked on a patched copy with `signoff sim signoff/bilowa.toml model --corner typ,fast`, where FAULT_CHECK. No whole CI run was made on the regenerated patch.
+The six-core run failed in the faults check, because tests/faults/detector_reference_halved.patch no longer applied to the bias tree once its mirror gates moved to the filtered line. The other two faults were caught. The make target stops at the first configuration that fails, so the four cell configurations were run afterwards in the same clone, and each ended `SIGNOFF PASS`. The patch was then regenerated (commit after b094db7) and checked on a patched copy with `signoff sim signoff/bilowa.toml model --corner typ,fast`, where the model's chain gain fell to -240.7 dB at typ and -209.4 dB at fast against the 66 dB of model_chain_gain. No whole CI run was made on the regenerated patch.
 
 On two cores the pattern bench sets the wall time. signoff starts the runs in the order of the rows, so the pattern run starts only after the three wake runs have shared the two cores, and then holds one core for about 50 minutes on its own. The run had passed 90 minutes while it was still in the pattern bench, so the 90-minute budget is not met, and it stands in signoff/pending as ci_two_cores. Levers not yet taken, each needing its own comparison: aiming the detector-reference fault at the gain row, which its patch collapses as well, instead of rerunning the model bench at every corner (about 9 CPU-minutes); taking the responsivity from the match and drawn detector with the core's rf wiring added (about 16 CPU-minutes, read 1.2% high without the wiring); and the sens and model tones ended at 1.5 us, checked again on the 40 kohm gate resistor (about 10 CPU-minutes).
