@@ -64,27 +64,30 @@ The rows below are those of signoff/bilowa.limits.toml and signoff/bilowa.toml, 
 
 <!-- rows: written by doc/datasheet_tables.py -->
 
-Figures from the clean-clone CI run of commit 3fb6a23 on 2026-12-23. Every bench simulates the extracted layout of the drawn cells, and the match, the slicer and the bias tree from their schematics, because they are not drawn. A corner's figure is the worst of the values listed under Taken over. A blank cell is a corner at which the row is not judged.
+Figures from the clean-clone CI run of commit b094db7 on 2026-12-23, pinned to six cores (cell configurations run in the same clone after it). Every bench simulates the extracted layout of the drawn cells, and the match, the slicer and the bias tree from their schematics, because they are not drawn. A corner's figure is the worst of the values listed under Taken over. A blank cell is a corner at which the row is not judged.
 
 | Row | Figure | Limit | typ | slow | fast | Taken over | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| power (uW) | power.power_uw | at most 12 | 9.914 |  |  | one run | extracted core | met |
-| power_stretch (uW) | power.power_uw | at most 6 | 9.914 (unmet) |  |  | one run | extracted core | unmet, stretch |
-| gain (dB) | ac.gain_db | at least 66 | 73.27 | 75.13 | 69.35 | one run | extracted core | met |
-| band_low (kHz) | ac.f_low_khz | at most 3 | 1.459 | 1.213 | 1.603 | one run | extracted core | met |
-| band_high (kHz) | ac.f_high_khz | at least 120 | 204.6 | 188.7 | 234.1 | one run | extracted core | met |
-| sensitivity (dBm) | sens.sensitivity_dbm | at most -45 | -51.47 | -52.48 | -50.05 | one run | extracted core | met |
-| sensitivity_stretch (dBm) | sens.sensitivity_dbm | at most -52 | -51.47 (unmet) | -52.48 | -50.05 (unmet) | one run | extracted core | unmet, stretch |
-| s11 (dB) | s11.s11_db | at most -8 | -35.7 | -23.53 | -27.04 | one run | extracted core | met |
-| slicer_offset (mV) | offset.slicer_offset_mv | at most 40 |  | 31.9 |  | 30 mismatch samples at 0 and 70 C | extracted core | met |
+| power (uW) | power.power_uw | at most 12 | 9.858 |  |  | one run | extracted core | met |
+| power_stretch (uW) | power.power_uw | at most 6 | 9.858 (unmet) |  |  | one run | extracted core | unmet, stretch |
+| gain (dB) | ac.gain_db | at least 66 | 73.32 | 75.12 | 69.61 | one run | extracted core | met |
+| band_low (kHz) | ac.f_low_khz | at most 3 | 1.473 | 1.223 | 1.625 | one run | extracted core | met |
+| band_high (kHz) | ac.f_high_khz | at least 120 | 229.9 | 215 | 257.7 | one run | extracted core | met |
+| sensitivity (dBm) | sens.sensitivity_dbm | at most -45 | -52.75 | -53.64 | -51.5 | one run | extracted core | met |
+| sensitivity_stretch (dBm) | sens.sensitivity_dbm | at most -52 | -52.75 | -53.64 | -51.5 (unmet) | one run | extracted core | unmet, stretch |
+| s11 (dB) | s11.s11_db | at most -8 | -19.98 | -26.22 | -17.75 | one run | extracted core | met |
+| slicer_offset (mV) | offset.slicer_offset_mv | at most 40 |  | 34.94 |  | 30 mismatch samples at 0 and 70 C | extracted core | met |
 | wake_high | wake.high_frac | at least 0.9 | 1 | 1 | 0.9998 | one run | extracted core | met |
-| wake_low | wake.low_frac | at most 0.1 | 1.154e-06 | 1.554e-07 | 9.268e-06 | one run | extracted core | met |
+| wake_low | wake.low_frac | at most 0.1 | 1.154e-06 | 1.554e-07 | 9.269e-06 | one run | extracted core | met |
 | pattern | pattern.chip_margin | at least 0.9 | 1 |  |  | one run | extracted core | met |
-| servo_stability (deg) | loop.pm_deg | at least 45 | 89.61 | 89.68 | 89.51 | 3 loops | extracted leaf cells | met |
-| startup (ms) | startup.settle_ms | at most 50 | 7.323 | 11.16 | 4.347 | one run | extracted core | met |
-| model_gain (dB) | model.gain_error_db | at most 1.5 | not run | not run | not run |  |  | not run |
-| gain_mismatch (dB) | ac.gain_db | at least 66 |  | 70.09 | 67.79 | 30 mismatch samples at 0 and 70 C | extracted core | met |
-| band_low_mismatch (kHz) | ac.f_low_khz | at most 3 |  | 1.287 | 2.145 | 30 mismatch samples at 0 and 70 C | extracted core | met |
+| servo_stability (deg) | loop.pm_deg | at least 45 | 89.6 | 89.67 | 89.55 | 3 loops | extracted leaf cells | met |
+| startup (ms) | startup.settle_ms | at most 50 | 7.91 | 12.05 | 4.663 | one run | extracted core | met |
+| model_gain (dB) | model.gain_error_db | at most 1.5 | 0.166 | 0.3245 | 0.1913 | one run | model against extracted core | met |
+| gain_mismatch (dB) | ac.gain_db | at least 66 |  | 69.39 | 67.4 | 30 mismatch samples at 0 and 70 C | extracted core | met |
+| band_low_mismatch (kHz) | ac.f_low_khz | at most 3 |  | 1.316 | 2.195 | 30 mismatch samples at 0 and 70 C | extracted core | met |
+| model_chain_gain (dB) | model.gain_db | at least 66 | 73.15 | 74.79 | 69.42 | one run | model from extracted blocks | met |
+| supply_rejection (dB) | psr.psr_db | at least 30 | 38.29 | 36.67 | 39.78 | one run | extracted core | met |
+| power_front_end (uW) | power.power_uw | at most 10.5 | 9.858 |  |  | one run | extracted core | met |
 
 <!-- end of rows -->
 
@@ -94,23 +97,23 @@ The sensitivity is an estimate from .noise, because ngspice devices make no nois
 
 <!-- power: written by doc/datasheet_tables.py -->
 
-Idle supply power in uW from `signoff sim datasheet/datasheet.toml power_blocks` on commit faec52a. This deck places the drawn leaf cells (extracted) with the slicer and the bias tree from their schematics, each on its own supply ammeter, and not the drawn core. The share is at typ.
+Idle supply power in uW from `signoff sim datasheet/datasheet.toml power_blocks` on commit b094db7. This deck places the drawn leaf cells (extracted) with the slicer and the bias tree from their schematics, each on its own supply ammeter, and not the drawn core. The share is at typ.
 
 | Block | Cell | typ | slow | fast | Share |
 |---|---|---|---|---|---|
-| Detector | detector | 2.445 | 2.000 | 2.933 | 24.7% |
-| Gain stage 1 | gain_stage | 1.577 | 1.291 | 1.889 | 15.9% |
-| Gain stage 2 | gain_stage | 1.566 | 1.285 | 1.869 | 15.8% |
-| Gain stage 3 | gain_stage | 1.566 | 1.285 | 1.869 | 15.8% |
+| Detector | detector | 2.433 | 1.972 | 3.016 | 24.7% |
+| Gain stage 1 | gain_stage | 1.568 | 1.286 | 1.901 | 15.9% |
+| Gain stage 2 | gain_stage | 1.556 | 1.280 | 1.881 | 15.8% |
+| Gain stage 3 | gain_stage | 1.556 | 1.280 | 1.881 | 15.8% |
 | Servo 1 | servo | 0.009 | 0.007 | 0.010 | 0.1% |
 | Servo 2 | servo | 0.009 | 0.007 | 0.010 | 0.1% |
 | Servo 3 | servo | 0.009 | 0.007 | 0.010 | 0.1% |
-| Slicer | slicer | 0.333 | 0.272 | 0.408 | 3.4% |
-| Bias tree, 100 nA host current included | bias | 2.401 | 1.984 | 2.857 | 24.2% |
-| Sum of the blocks | | 9.914 | 8.138 | 11.856 | 100% |
-| Supply source | | 9.914 | 8.138 | 11.856 | |
+| Slicer | slicer | 0.331 | 0.271 | 0.411 | 3.4% |
+| Bias tree, 100 nA host current included | bias | 2.388 | 1.976 | 2.876 | 24.2% |
+| Sum of the blocks | | 9.858 | 8.087 | 11.998 | 100% |
+| Supply source | | 9.858 | 8.087 | 11.998 | |
 
-The power bench on the drawn core gives 9.914 uW at typ in the clean-clone CI run of commit 3fb6a23 on 2026-12-23, and the sum of the blocks differs from it by +0.00%.
+The power bench on the drawn core gives 9.858 uW at typ in the clean-clone CI run of commit b094db7 on 2026-12-23, pinned to six cores (cell configurations run in the same clone after it), and the sum of the blocks differs from it by +0.00%.
 
 <!-- end of power -->
 
@@ -220,26 +223,26 @@ The plot is drawn by doc/plot_gain.py (`make plots`) from the ac bench at each c
 
 <!-- area: written by doc/datasheet_tables.py -->
 
-Drawn areas from the cell configurations' reports in the clean-clone CI run of commit 3fb6a23 on 2026-12-23. The device estimate counts MIM caps and rhigh at w times l and every MOS at w times l plus 10 um2, with 10 um2 on each resistor as well.
+Drawn areas from the cell configurations' reports in the clean-clone CI run of commit b094db7 on 2026-12-23, pinned to six cores (cell configurations run in the same clone after it). The device estimate counts MIM caps and rhigh at w times l and every MOS at w times l plus 10 um2, with 10 um2 on each resistor as well.
 
 | Cell | Drawn (um2) | In the core | Device estimate (um2) | Drawn over estimate |
 |---|---|---|---|---|
-| detector | 8152 | 1 | 4099 | 1.99 |
+| detector | 8560 | 1 | 4102 | 2.09 |
 | gain_stage | 886 | 3 | 293 | 3.02 |
-| servo | 32257 | 3 | 30167 | 1.07 |
-| core | 140978 | | 107580 in its leaf cells | 1.31 over its leaf cells |
+| servo | 35299 | 3 | 30167 | 1.17 |
+| core | 153907 | | 117115 in its leaf cells | 1.31 over its leaf cells |
 
 The bias tree and the slicer are not drawn. Their estimate is the device area times a routing factor of 2, which lies between the drawn servo and detector above once the core's own overhead is added.
 
 | Cell | MIM (um2) | MOS (um2) | rhigh (um2) | Devices | Estimate (um2) |
 |---|---|---|---|---|---|
-| bias | 14328 | 812 | 3440 | 19 | 37160 |
+| bias | 39304 | 838 | 6880 | 23 | 94044 |
 | slicer | 900 | 360 | 0 | 23 | 2520 |
 
 | Whole core | Area |
 |---|---|
-| drawn core | 140978 um2 |
-| drawn core, bias tree and slicer | 180658 um2 (0.181 mm2), estimate |
+| drawn core | 153907 um2 |
+| drawn core, bias tree and slicer | 250471 um2 (0.250 mm2), estimate |
 
 <!-- end of area -->
 
