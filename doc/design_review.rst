@@ -232,7 +232,8 @@ simulate the extracted core.
      - The wake and pattern benches take 2 ns steps at rest and in the spaces. The tone
        benches keep 20 ps, because there a larger limit saved little and moved the
        responsivity by up to 0.9%. doc/ci-time.md tables the carrier microseconds and the
-       CPU time, and records a clean-clone run pinned to two cores.
+       CPU time. A clean-clone run pinned to two cores still passed 90 minutes in the
+       pattern bench, so the budget is not met and stands in signoff/pending.
      - doc/ci-time.md
    * - W7
      - The model's noise has the wrong shape.
