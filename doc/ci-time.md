@@ -89,7 +89,7 @@ Commit b094db7 carries the bias filter, the match with its shunt coil to vdd, th
 | Run | Wall time | CPU, user plus sys | Result |
 |---|---|---|---|
 | six cores (2 to 7) | 4,449 s (74 minutes) | 11,769 s (196 CPU-minutes) | spec 18 of 18 passed in 4,408 s, faults failed (see below), exit 2 |
-| two cores (0 and 1) | over 5,400 s (still in the pattern bench at 91 minutes, 42 CPU-minutes into it) | not measured | past the 90-minute budget |
+| two cores (0 and 1) | 6,002 s (100 minutes), still in the pattern bench at 91 minutes | 11,091 s (185 CPU-minutes) | spec 18 of 18 passed, faults failed as in the six-core run, exit 2, cell configurations not reached |
 
 The six-core run failed in the faults check, because tests/faults/detector_reference_halved.patch no longer applied to the bias tree once its mirror gates moved to the filtered line. The other two faults were caught. The make target stops at the first configuration that fails, so the four cell configurations were run afterwards in the same clone, and each ended `SIGNOFF PASS`. The patch was then regenerated (commit after b094db7) and checked on a patched copy with `signoff sim signoff/bilowa.toml model --corner typ,fast`, where the model's chain gain fell to -240.7 dB at typ and -209.4 dB at fast against the 66 dB of model_chain_gain. No whole CI run was made on the regenerated patch.
 
