@@ -20,7 +20,8 @@ Lsh sh1 sh2 2.7n
 Rsh sh2 vdd 2.71
 
 * series coil, R for Q = 15 at 2.4 GHz
-* 0.4 nH above sizing/match.py's value, which puts the s11 bench's minimum at 2.40 GHz and not 2.42.
+* 0.4 nH above sizing/match.py's value. It centred the s11 minimum at 2.40 GHz before the vbd
+* reference went to 18 um, and the minimum now sits at 2.37 to 2.39 GHz (design notes).
 Lser sh1 ser1 23.8n
 Rser ser1 rf 23.93
 
