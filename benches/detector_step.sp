@@ -23,6 +23,9 @@ Venv env 0 pwl(0 0 0.1u 0 0.15u 3.557m)
 Bsrc src 0 v = v(env)*sin(2*3.14159265358979*2.4e9*time)
 Rs src rfin 50
 
+* trapezoidal steps under the tone, as in the receiver's carrier benches
+.option method=trap
+
 .control
 save det rf
 tran 20p 1.5u 0 20p

@@ -18,6 +18,9 @@ Venv env 0 pwl(0 0 0.5u 0 0.55u 3.557m 5.5u 3.557m 5.55u 0 15.5u 0 15.55u 3.557m
 Bsrc src 0 v = v(env)*sin(2*3.14159265358979*2.4e9*time)
 Rs src rfin 50
 
+* trapezoidal steps under the carrier, as in the wake bench
+.option method=trap
+
 .control
 save wake vdd
 

@@ -18,12 +18,17 @@ Venv env 0 pwl(0 0 0.5u 0 0.55u 6.325m 5.5u 6.325m 5.55u 0)
 Bsrc src 0 v = v(env)*sin(2*3.14159265358979*2.4e9*time)
 Rs src rfin 50
 
+* trapezoidal steps under the carrier
+* At the step that the error control takes, Gear's damping reads the detector step 7 to 10% below
+* a 5 ps reference, and trapezoidal steps read it within 4% (design notes, Carrier integration).
+.option method=trap
+
 .control
 save wake vdd xdut.det xdut.a1 xdut.a2 xdut.sl
 
 * run from the operating point
-* The 2 ns limit binds only at rest and in the space. Under the carrier the truncation-error
-* control holds the step near 12 ps by itself.
+* The 2 ns limit binds only at rest and in the space, and the truncation-error control sets the
+* step under the carrier.
 tran 20p 10.5u 0 2n
 
 * wake at the end of the mark and of the space

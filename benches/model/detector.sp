@@ -22,6 +22,9 @@ Xservo1 a1 vref vs1 vbt vdd vss servo
 * small-signal current into det, for its output pole
 Iprobe vss det dc 0 ac 1
 
+* trapezoidal steps under the tone, as in the receiver's carrier benches
+.option method=trap
+
 .control
 op
 let offset_mv = (v(det) - v(vref))*1e3
@@ -37,14 +40,11 @@ noise v(det) Iprobe dec 20 10 1meg
 setplot noise1
 wrdata det_noise.txt onoise_spectrum
 
-* det step on a continuous -45 dBm tone
-* The gate network's time constant is near 0.4 us, and det is averaged from 3.5 to 4.75 time
-* constants after the tone starts. The 20 ps limit stays, because a larger one only changes the
-* step sequence under the carrier (design notes, Carrier time step).
+* det step on a continuous -45 dBm tone, averaged as in the sens bench
 save det
-tran 20p 2u 0 20p
+tran 20p 1.5u 0 20p
 meas tran det_rest avg v(det) from=0 to=0.1u
-meas tran det_on avg v(det) from=1.5u to=2u
+meas tran det_on avg v(det) from=1.0u to=1.5u
 let responsivity = (det_on - det_rest)/31.62e-9
 print responsivity
 .endc
