@@ -5,9 +5,11 @@ The plan was reviewed before design work, and a second reading of the plan and t
 specification added three cases (C1 to C3). The first circuit was then read as netlists
 with one saved wake waveform (V1 to V7), and the plan for the drawn core and the model
 once more (P1 to P5). The drawn core, the model and the sweeps were read next (W1 to W10),
-and the plan that answers them once more (Q1 to Q5). Each finding below is kept with the run or test that covers it. The
-runs named are rows of ``signoff run signoff/bilowa.toml`` unless stated, and they
-simulate the extracted core.
+and the plan that answers them once more (Q1 to Q5). The noise and supply-rejection step
+was then read, with a clean clone run on a slower machine of this kind (S1 to S8), and the
+plan for the RF pin and the tunable match once more (T1 to T5). Each finding below is kept
+with the run or test that covers it. The runs named are rows of
+``signoff run signoff/bilowa.toml`` unless stated, and they simulate the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -233,7 +235,7 @@ simulate the extracted core.
        benches keep 20 ps, because there a larger limit saved little and moved the
        responsivity by up to 0.9%. doc/ci-time.md tables the carrier microseconds and the
        CPU time. A clean-clone run pinned to two cores still passed 90 minutes in the
-       pattern bench, so the budget is not met and stands in signoff/pending.
+       pattern bench. S8 takes up the budget.
      - doc/ci-time.md
    * - W7
      - The model's noise has the wrong shape.
@@ -295,3 +297,77 @@ simulate the extracted core.
      - No tolerance was loosened. The time comes from larger step limits where the
        carrier is off (W6).
      - doc/ci-time.md
+   * - S1
+     - The match has no physical placement, and its resonance sits at 2.374 to 2.390 GHz, below the band.
+     - serious
+     - Later step.
+     - later step
+   * - S2
+     - Three benches and scripts build the vbd reference at its old size.
+     - serious
+     - Later step.
+     - later step
+   * - S3
+     - The loop bench's phase wrap turns a loop past -180 degrees into a pass.
+     - serious
+     - Later step.
+     - later step
+   * - S4
+     - The noise split counts induced gate noise as gate current.
+     - moderate
+     - Later step.
+     - later step
+   * - S5
+     - The README and datasheet figures trace to a run whose fault check failed, and some sentences are stale.
+     - moderate
+     - Later step.
+     - later step
+   * - S6
+     - The servo rows sit beside Cint's edge, and the mirror's centre lies under a gap in the array.
+     - moderate
+     - Later step.
+     - later step
+   * - S7
+     - The detector and its reference are said to share fingers of a length that they do not share.
+     - minor
+     - Later step.
+     - later step
+   * - S8
+     - CI failed on a slower machine of this kind. The pattern bench passed its 90-minute
+       time-out there, against 51 to 64 minutes here, and the whole run took 338 CPU-minutes.
+     - serious
+     - The carrier benches take trapezoidal steps, which read the detector step within 2% of
+       a 5 ps reference at typ and slow and 3.7% low at fast, where Gear read it 7 to 10% low,
+       in two thirds of the points. The sens and model tones end at 1.5 us. The responsivity
+       from the detector alone read 1.6 to 2.4% high, so the sens bench keeps the receiver.
+       The runs start in the order of the locked rows, which the project cannot change. A
+       clean clone of c79b623 pinned to two cores ran in 51 minutes. Its pattern run took
+       25.6 CPU-minutes against an aim of 25, and that and the fast-corner step error stand
+       in signoff/pending.
+     - doc/ci-time.md (clean clone of c79b623 pinned to two cores), design notes (Carrier
+       integration), wake, pattern and sensitivity rows at their corners
+   * - T1
+     - A varactor bank switched through a resistor has no RF ground at its back node and does not tune.
+     - serious
+     - Later step.
+     - later step
+   * - T2
+     - The capacitance budget counts the bank at its minimum, so the coil, the node resistance and the drive cost are wrong.
+     - serious
+     - Later step.
+     - later step
+   * - T3
+     - A bank of repeated unit instances adds 15 devices to every carrier bench.
+     - moderate
+     - Later step.
+     - later step
+   * - T4
+     - The shunt-coil fault patch will not apply once the match moves to the board.
+     - moderate
+     - Later step.
+     - later step
+   * - T5
+     - A channel table alone serves coils within about 3%, not 5%.
+     - moderate
+     - Later step.
+     - later step

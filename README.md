@@ -15,7 +15,7 @@ Each row is judged by `signoff` at the three corners: typ (tt, 1.2 V, 27 C), slo
 
 <!-- results: written by doc/results_table.py -->
 
-Figures from the clean-clone CI run of commit b094db7 on 2026-12-23 (`CI=true bash .ci/run` pinned to six cores; the cell configurations were run in the same clone after it). Each bench simulates the extracted layout of the drawn cells, and the match, the slicer and the bias tree, which are not drawn, from their schematics.
+Figures from the clean-clone CI run of commit c79b623 on 2026-12-24 (`CI=true bash .ci/run` pinned to two cores, empty HOME). Each bench simulates the extracted layout of the drawn cells, and the match, the slicer and the bias tree, which are not drawn, from their schematics.
 A corner's figure is its worst value over temperature and mismatch samples.
 
 | Row | Limit | typ | slow | fast | Source | Status |
@@ -25,12 +25,12 @@ A corner's figure is its worst value over temperature and mismatch samples.
 | gain (dB) | at least 66 | 73.32 | 75.12 | 69.61 | extracted core | met |
 | band_low (kHz) | at most 3 | 1.473 | 1.223 | 1.625 | extracted core | met |
 | band_high (kHz) | at least 120 | 229.9 | 215 | 257.7 | extracted core | met |
-| sensitivity (dBm) | at most -45 | -52.75 | -53.64 | -51.5 | extracted core | met |
-| sensitivity_stretch (dBm) | at most -52 | -52.75 | -53.64 | -51.5 (unmet) | extracted core | unmet, stretch |
+| sensitivity (dBm) | at most -45 | -53.05 | -53.91 | -51.76 | extracted core | met |
+| sensitivity_stretch (dBm) | at most -52 | -53.05 | -53.91 | -51.76 (unmet) | extracted core | unmet, stretch |
 | s11 (dB) | at most -8 | -19.98 | -26.22 | -17.75 | extracted core | met |
 | slicer_offset (mV) | at most 40 |  | 34.94 |  | extracted core | met |
 | wake_high | at least 0.9 | 1 | 1 | 0.9998 | extracted core | met |
-| wake_low | at most 0.1 | 1.154e-06 | 1.554e-07 | 9.269e-06 | extracted core | met |
+| wake_low | at most 0.1 | 9.715e-07 | 6.778e-08 | 9.348e-06 | extracted core | met |
 | pattern | at least 0.9 | 1 |  |  | extracted core | met |
 | servo_stability (deg) | at least 45 | 89.6 | 89.67 | 89.55 | extracted leaf cells | met |
 | startup (ms) | at most 50 | 7.91 | 12.05 | 4.663 | extracted core | met |
@@ -47,11 +47,11 @@ The drawn cells each have a configuration of their own with one row on the cell 
 
 <!-- cells: written by doc/results_table.py -->
 
-Figures from the clean-clone CI run of commit b094db7 on 2026-12-23 (`CI=true bash .ci/run` pinned to six cores; the cell configurations were run in the same clone after it), one configuration of kind analog for each cell, on its extracted layout.
+Figures from the clean-clone CI run of commit c79b623 on 2026-12-24 (`CI=true bash .ci/run` pinned to two cores, empty HOME), one configuration of kind analog for each cell, on its extracted layout.
 
 | Cell | Area (um2) | Wiring (fF) | Row | Limit | typ | slow | fast | Verdict |
 |---|---|---|---|---|---|---|---|---|
-| detector | 8560 | 129 | detector_step (mV) | at least 1.1 | 1.544 | 1.631 | 1.418 | PASS |
+| detector | 8560 | 129 | detector_step (mV) | at least 1.1 | 1.64 | 1.756 | 1.495 | PASS |
 | gain_stage | 886 | 83 | stage_gain (dB) | at least 21 | 24.09 | 24.62 | 22.65 | PASS |
 | servo | 35299 | 181 | servo_offset (mV) | at most 2 | 0.4159 | 0.4629 | 1.061 | PASS |
 | core | 153907 | 1062 | core_gain (dB) | at least 66 | 72.74 | 74.46 | 68.8 | PASS |
@@ -122,14 +122,14 @@ The picture is drawn from `build/layout/core.gds` by `doc/plot_core.py` (`KLAYOU
 
 ## Testbenches
 
-Each bench in `benches/` is a plain ngspice deck that prints its figures as `name = number`. signoff supplies the models, corner, temperature, mismatch seed and cells, with the drawn ones from their extraction. The receiver benches instantiate `bilowa`:
+Each bench in `benches/` is a plain ngspice deck that prints its figures as `name = number`. signoff supplies the models, corner, temperature, mismatch seed and cells, with the drawn ones from their extraction. The benches that carry the 2.4 GHz carrier (wake, pattern, sens, detector_step and the model's detector block) take trapezoidal steps, because Gear's damping read the detector step 7 to 10% low at the step that its error control takes (doc/design-notes.md, Carrier integration). The receiver benches instantiate `bilowa`:
 
 | Bench | Analysis | Rows |
 |---|---|---|
 | power | 200 us transient, no carrier | power |
 | ac | small-signal ratio v(sl)/v(det) from the port, band edges voided below 60 dB of peak gain | gain, band_low, band_high, gain_mismatch, band_low_mismatch |
 | psr | ac source on vdd with the port in 50 ohm, ripple at sl over the chain gain at each frequency | supply_rejection |
-| sens | .noise at sl, 10 kHz gain, 1.9 us tone at -45 dBm, then `python3 -m bilowa_measure.sens` | sensitivity |
+| sens | .noise at sl, 10 kHz gain, 1.4 us tone at -45 dBm, then `python3 -m bilowa_measure.sens` | sensitivity |
 | s11 | AC at the 50 ohm port | s11 |
 | offset | operating point per mismatch sample, with each servo's vs and margin | slicer_offset |
 | wake | 5 us mark and 5 us space at -40 dBm from the operating point, with the recovery delay, the chain's extremes and the detector tail | wake_high, wake_low |
@@ -147,7 +147,7 @@ Each drawn cell has a bench of its own in a configuration of kind analog, with i
 | signoff/servo.toml | servo_offset: DC sweep of the OTA at its rest point | servo_offset, 2 mV or less |
 | signoff/core.toml | core_gain: the core from det to sl with its bias from fixtures | core_gain, 66 dB or more |
 
-The sensitivity is an estimate from .noise, because ngspice devices are silent in transient. It is 6.2 times the rms noise at sl from 100 Hz to 1 MHz, referred back by the 10 kHz chain gain and divided by the detector responsivity from the tone. At typ the bench finds 41.5 uV rms referred to det and a responsivity of 48.5 kV/W (clean-clone CI run of commit b094db7, extracted core).
+The sensitivity is an estimate from .noise, because ngspice devices are silent in transient. It is 6.2 times the rms noise at sl from 100 Hz to 1 MHz, referred back by the 10 kHz chain gain and divided by the detector responsivity from the tone. At typ the bench finds 41.5 uV rms referred to det and a responsivity of 52.0 kV/W (clean-clone CI run of commit c79b623, extracted core).
 
 `make crossings` runs the short benches once, outside CI, at the crossings of the ranges (slow at 70 C, fast at 1.08 V and 70 C, each MOS corner with the opposite passives), the startup bench at slow and 70 C, and the wake bench at -20 dBm at typ, slow and fast. Its configuration is `crossings/crossings.toml`, and doc/crossings.md records the runs.
 

@@ -1,5 +1,41 @@
 # CI time
 
+## Two-core run of commit c79b623
+
+Commit c79b623 puts the carrier benches on trapezoidal steps and ends the sens and model tones at 1.5 us (design notes, Carrier integration and Tone length). A clean clone of it, with the shared folder beside it, was run as CI runs it, pinned to two cores: `CI=true taskset -c 0,1 bash .ci/run` with an empty HOME, under `/usr/bin/time`, on the 8-core development machine. Two runs of the integration study shared the machine for its first 15 minutes, on other cores, and nothing else after that.
+
+| Part | Wall time |
+|---|---|
+| install, pytest, `make layout`, `make model` | about 30 s |
+| `signoff run signoff/bilowa.toml`, spec | about 2,730 s |
+| its three faults | 247 s |
+| the four cell configurations | about 100 s |
+| whole `.ci/run` | 3,073 s (51 minutes), exit code 0 |
+| CPU time, user plus sys | 5,626 s (94 CPU-minutes) |
+
+signoff/bilowa.toml and the four cell configurations each ended `SIGNOFF PASS`, and the three faults were caught. The run is 49 minutes shorter than the two-core run of commit b094db7, which was still in the pattern bench at 91 minutes.
+
+The CPU time of each ngspice run was read from /proc every half second during the run, by a script outside the project, so runs shorter than that are missing and the sum is 5,456 s. The carrier columns give the microseconds of 2.4 GHz carrier in each run.
+
+| Bench | Runs in CI | Carrier (us) a run | CPU a run (s) | CPU in CI (s) |
+|---|---|---|---|---|
+| pattern | 1 (typ) | 10.05 | 1,538 | 1,538 |
+| wake | 3 | 5.05 | 775, 767, 804 | 2,346 |
+| sens | 3 | 1.4 | 206, 204, 201 | 611 |
+| model (detector block in it) | 3 | 1.4 | 92, 91, 94 | 276 |
+| model, rerun by the detector_reference_halved fault | 3 | 1.4 | 78, 79, 79 | 237 |
+| startup | 3 | 0 | 88, 83, 89 | 260 |
+| ac, gain_mismatch and band_low_mismatch | 120 | 0 | about 0.7 | 80 |
+| offset, slicer_offset | 60 | 0 | about 0.6 | 36 |
+| detector_step (signoff/detector.toml) | 3 | 1.4 | 17, 17, 17 | 50 |
+| power, ac, s11, loop, psr, the other faults and cell benches | 26 seen | 0 | 0.2 to 4 | 22 |
+
+The runs start in the order of the rows, and the locked rows come first, so the three wake runs start before the pattern run and the project cannot change that. The pattern run started 20 minutes in and held one core for 26 minutes, while the other core ran the wake run at fast, startup, the model, the 120 mismatch runs and psr, and then stood idle for the last 3.5 minutes of the spec. The model fault reran its three corners one after the other.
+
+The pattern run took 1,538 s of CPU, 2.5% over the aim of 25 CPU-minutes for one run, and stands in signoff/pending as pattern_cpu. Every other run took at most 13.4 CPU-minutes. On a machine 1.6 times slower, with up to 1.9 times more from runs sharing its memory, the pattern run would take about 78 minutes against its 90-minute time-out, and a wake run about 41 minutes against 60. The whole run would take about 82 minutes there, inside CI's 120.
+
+## Earlier runs
+
 A clean clone of commit 9c0a6ea was run as CI runs it (`CI=true bash .ci/run`, empty HOME, the shared folder beside the clone) on the 8-core development machine, with `/usr/bin/time` around it. It ended with exit code 0. `signoff run signoff/bilowa.toml` ended `SIGNOFF OPEN`, open only on model_gain, and the four cell configurations ended `SIGNOFF PASS`. Every bench of signoff/bilowa.toml simulates the extracted core, which holds 83 devices.
 
 | Part | Wall time |

@@ -64,7 +64,7 @@ The rows below are those of signoff/bilowa.limits.toml and signoff/bilowa.toml, 
 
 <!-- rows: written by doc/datasheet_tables.py -->
 
-Figures from the clean-clone CI run of commit b094db7 on 2026-12-23, pinned to six cores (cell configurations run in the same clone after it). Every bench simulates the extracted layout of the drawn cells, and the match, the slicer and the bias tree from their schematics, because they are not drawn. A corner's figure is the worst of the values listed under Taken over. A blank cell is a corner at which the row is not judged.
+Figures from the clean-clone CI run of commit c79b623 on 2026-12-24, pinned to two cores. Every bench simulates the extracted layout of the drawn cells, and the match, the slicer and the bias tree from their schematics, because they are not drawn. A corner's figure is the worst of the values listed under Taken over. A blank cell is a corner at which the row is not judged.
 
 | Row | Figure | Limit | typ | slow | fast | Taken over | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -73,12 +73,12 @@ Figures from the clean-clone CI run of commit b094db7 on 2026-12-23, pinned to s
 | gain (dB) | ac.gain_db | at least 66 | 73.32 | 75.12 | 69.61 | one run | extracted core | met |
 | band_low (kHz) | ac.f_low_khz | at most 3 | 1.473 | 1.223 | 1.625 | one run | extracted core | met |
 | band_high (kHz) | ac.f_high_khz | at least 120 | 229.9 | 215 | 257.7 | one run | extracted core | met |
-| sensitivity (dBm) | sens.sensitivity_dbm | at most -45 | -52.75 | -53.64 | -51.5 | one run | extracted core | met |
-| sensitivity_stretch (dBm) | sens.sensitivity_dbm | at most -52 | -52.75 | -53.64 | -51.5 (unmet) | one run | extracted core | unmet, stretch |
+| sensitivity (dBm) | sens.sensitivity_dbm | at most -45 | -53.05 | -53.91 | -51.76 | one run | extracted core | met |
+| sensitivity_stretch (dBm) | sens.sensitivity_dbm | at most -52 | -53.05 | -53.91 | -51.76 (unmet) | one run | extracted core | unmet, stretch |
 | s11 (dB) | s11.s11_db | at most -8 | -19.98 | -26.22 | -17.75 | one run | extracted core | met |
 | slicer_offset (mV) | offset.slicer_offset_mv | at most 40 |  | 34.94 |  | 30 mismatch samples at 0 and 70 C | extracted core | met |
 | wake_high | wake.high_frac | at least 0.9 | 1 | 1 | 0.9998 | one run | extracted core | met |
-| wake_low | wake.low_frac | at most 0.1 | 1.154e-06 | 1.554e-07 | 9.269e-06 | one run | extracted core | met |
+| wake_low | wake.low_frac | at most 0.1 | 9.715e-07 | 6.778e-08 | 9.348e-06 | one run | extracted core | met |
 | pattern | pattern.chip_margin | at least 0.9 | 1 |  |  | one run | extracted core | met |
 | servo_stability (deg) | loop.pm_deg | at least 45 | 89.6 | 89.67 | 89.55 | 3 loops | extracted leaf cells | met |
 | startup (ms) | startup.settle_ms | at most 50 | 7.91 | 12.05 | 4.663 | one run | extracted core | met |
@@ -97,7 +97,7 @@ The sensitivity is an estimate from .noise, because ngspice devices make no nois
 
 <!-- power: written by doc/datasheet_tables.py -->
 
-Idle supply power in uW from `signoff sim datasheet/datasheet.toml power_blocks` on commit b094db7. This deck places the drawn leaf cells (extracted) with the slicer and the bias tree from their schematics, each on its own supply ammeter, and not the drawn core. The share is at typ.
+Idle supply power in uW from `signoff sim datasheet/datasheet.toml power_blocks` on commit c79b623. This deck places the drawn leaf cells (extracted) with the slicer and the bias tree from their schematics, each on its own supply ammeter, and not the drawn core. The share is at typ.
 
 | Block | Cell | typ | slow | fast | Share |
 |---|---|---|---|---|---|
@@ -113,7 +113,7 @@ Idle supply power in uW from `signoff sim datasheet/datasheet.toml power_blocks`
 | Sum of the blocks | | 9.858 | 8.087 | 11.998 | 100% |
 | Supply source | | 9.858 | 8.087 | 11.998 | |
 
-The power bench on the drawn core gives 9.858 uW at typ in the clean-clone CI run of commit b094db7 on 2026-12-23, pinned to six cores (cell configurations run in the same clone after it), and the sum of the blocks differs from it by +0.00%.
+The power bench on the drawn core gives 9.858 uW at typ in the clean-clone CI run of commit c79b623 on 2026-12-24, pinned to two cores, and the sum of the blocks differs from it by +0.00%.
 
 <!-- end of power -->
 
@@ -121,16 +121,16 @@ The detector and the bias tree take about half of the supply, and each gain stag
 
 ## Noise
 
-The noise figures below come from the sens bench of the clean-clone CI run of commit b094db7 on 2026-12-23, on the extracted core.
+The noise figures below come from the sens bench of the clean-clone CI run of commit c79b623 on 2026-12-24, on the extracted core. The responsivity is about 7% above the earlier runs' figures, because the tone now takes trapezoidal steps, where Gear's damping had read the detector step low (design notes, Carrier integration).
 
 | Figure | typ | slow | fast | Unit |
 |---|---|---|---|---|
 | rms noise at sl, 100 Hz to 1 MHz | 192.4 | 220.4 | 143.1 | mV |
 | the same, referred to det | 41.5 | 38.7 | 47.3 | uV |
 | chain gain at 10 kHz | 4634 | 5700 | 3024 | V/V |
-| detector responsivity | 48.5 | 55.5 | 41.4 | kV/W |
+| detector responsivity | 52.0 | 58.9 | 44.0 | kV/W |
 | rest offset of sl above vth (X) | 24.3 | 24.2 | 26.1 | mV |
-| sensitivity estimate | -52.8 | -53.6 | -51.5 | dBm |
+| sensitivity estimate | -53.1 | -53.9 | -51.8 | dBm |
 
 The contributors are split by datasheet/noise_split.sp, a .noise run at sl with each device's part, whose post script adds each device's generators into white, flicker and gate-current noise. Run on the schematic at typ with `signoff sim datasheet/datasheet.toml noise_split --corner typ --schematic` on commit b094db7, it gives 203 mV at sl in all (192 mV on the extracted core). The largest shares were these:
 
@@ -223,7 +223,7 @@ The plot is drawn by doc/plot_gain.py (`make plots`) from the ac bench at each c
 
 <!-- area: written by doc/datasheet_tables.py -->
 
-Drawn areas from the cell configurations' reports in the clean-clone CI run of commit b094db7 on 2026-12-23, pinned to six cores (cell configurations run in the same clone after it). The device estimate counts MIM caps and rhigh at w times l and every MOS at w times l plus 10 um2, with 10 um2 on each resistor as well.
+Drawn areas from the cell configurations' reports in the clean-clone CI run of commit c79b623 on 2026-12-24, pinned to two cores. The device estimate counts MIM caps and rhigh at w times l and every MOS at w times l plus 10 um2, with 10 um2 on each resistor as well.
 
 | Cell | Drawn (um2) | In the core | Device estimate (um2) | Drawn over estimate |
 |---|---|---|---|---|

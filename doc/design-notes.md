@@ -131,6 +131,49 @@ The carrier figures depend on the step sequence under the carrier, which a large
 
 With the benches' settings this deck reads the detector step 3.6 to 4.3% below a 5 ps step, and a change of the step history alone moves it by up to 0.9% either way. Tone benches that start the tone after 0.1 us (sens, detector_step and the model's detector block) keep the 20 ps limit, because a 2 ns limit saved only 3% of their points there and moved the responsivity by up to 0.9% (sens at fast +0.91%, the model's block at fast -0.93%).
 
+## Carrier integration
+
+Gear at the step that its truncation-error control takes under the carrier (about 12 ps) read the detector step 7 to 10% low, and so did every carrier bench. The error was found against runs that hold the step to 5 ps. These runs used a deck of the wake bench's first 3.6 us, with a 3 us mark at -40 dBm from the operating point, on the extracted core. With the wake bench's settings it gives the wake bench's detector step and stage swings to four digits at typ (4.7251 against 4.7253 mV, and the same a1 and a2 swings). Gear and trapezoidal steps at 5 ps agree within 0.6%, so the trapezoidal run at 5 ps is the reference. Each run below had 8 to 12 other runs beside it on the 8-core machine, so its CPU time is only comparable with the others in the table.
+
+| Integration at typ | Step limit | Points | CPU (s) | Detector step (mV) | a1 down (mV) | a2 up (mV) |
+|---|---|---|---|---|---|---|
+| Gear, as the benches were | 2 ns | 256,387 | 793 | 4.725 (-8.4%) | 75.07 (-6.2%) | 320.2 (-1.7%) |
+| Gear | 5 ps | 720,020 | 1,458 | 5.127 (-0.6%) | 79.68 (-0.4%) | 325.3 (-0.1%) |
+| Trapezoidal, reference | 5 ps | 720,020 | 1,446 | 5.156 | 79.99 | 325.7 |
+| Trapezoidal | 2 ns | 168,682 | 537 | 5.063 (-1.8%) | 78.98 (-1.3%) | 324.6 (-0.3%) |
+| Trapezoidal, trtol=14 | 2 ns | 124,785 | 393 | 4.963 (-3.7%) | 77.81 (-2.7%) | 323.3 (-0.7%) |
+| Trapezoidal, reltol=3e-4 | 2 ns | 102,824 | 308 | 4.915 (-4.7%) | 77.54 (-3.1%) | 323.0 (-0.8%) |
+
+Gear's second-order formula damps an oscillation by an amount that grows as the cube of the step, and the matched carrier at rf rings through its loaded Q, so the carrier's amplitude at rf falls by about 5% (60.3 against 63.2 mV peak to peak at typ) and the square-law step by twice that. The trapezoidal rule does not damp, but it shifts the frequency that the network sees upward by about (wh)^2/12, 0.6% at the 18 ps steps that it takes. The match's peak sits below 2.4 GHz, so the carrier moves further down its slope, and the error grows as the square of the step. The two looser settings in the table follow that square.
+
+At slow and fast the wake bench itself was run with each method and compared with the 5 ps reference deck at the same corner.
+
+| Corner | Reference detector step (mV) | Gear | Trapezoidal | a1 down, gear / trapezoidal | a2 up, gear / trapezoidal |
+|---|---|---|---|---|---|
+| typ | 5.156 | -8.4% | -1.8% | -6.2% / -1.3% | -1.7% / -0.3% |
+| slow | 5.758 | -6.7% | +0.3% | -4.3% / +0.1% | -0.7% / +0.0% |
+| fast | 4.461 | -10.0% | -3.7% | -7.5% / -2.7% | -3.4% / -1.2% |
+
+The carrier benches (wake, pattern, sens, detector_step and the model's detector block) now take trapezoidal steps with the project's reltol=1e-4 and the default trtol. This is within 2% of the reference at typ and slow, but 3.7% low on the detector step and 2.7% low on stage 1's swing at fast, where the match's slope at 2.4 GHz is steepest. A tighter truncation tolerance brings fast inside 2% only at Gear's cost. On the reference deck at fast, trtol=3.5 read the detector step 2.1% low with 220,398 points, and trtol=2 read it 1.7% low with 274,087 points, against 168,682 points for the default and 256,387 for Gear at typ. CI would then not fit two cores, so the default stays and the fast-corner miss stands in signoff/pending.
+
+The wake bench's figures moved as follows from Gear to trapezoidal steps (CPU time on the shared machine in parentheses).
+
+| Corner | high_frac | low_frac | Recovery (us) | Delay (us) | CPU (s) |
+|---|---|---|---|---|---|
+| typ | 0.9999970, unchanged | 1.15e-6 to 9.7e-7 | 2.478 to 2.470 (-0.3%) | 0.2254 to 0.2232 (-1.0%) | 1,280 to 842 |
+| slow | 0.9999999, unchanged | 1.55e-7 to 6.8e-8 | 2.680 to 2.712 (+1.2%) | 0.2356 to 0.2336 (-0.9%) | 1,303 to 843 |
+| fast | 0.9998123, unchanged | 9.27e-6 to 9.35e-6 | 2.255 to 2.244 (-0.5%) | 0.2373 to 0.2347 (-1.1%) | 1,289 to 861 |
+
+The pattern bench's chip_margin stayed at 0.9999970, in 1,600 s of CPU against 2,474 s. The responsivity of the sens bench rose by about 7%, as the detector step did, which moves the sensitivity estimate by 0.26 to 0.30 dB (from -52.75 to -53.05 dBm at typ).
+
+Note that an `option` line in a deck's .control section puts the next transient back on the trapezoidal rule, whatever the header's `.option method=gear` says. On a 0.8 us receiver deck, `option trtol=7` or `option reltol=1e-4` in .control gave the trapezoidal run's 16,748 points, against 25,319 for Gear. The carrier benches therefore set the method with a `.option` line, and the startup bench, whose `option trtol=1` stands in .control, has run on trapezoidal steps throughout.
+
+## Tone length and the detector alone
+
+The sens bench and the model's detector block ran their -45 dBm tone to 2 us and averaged det over the last 0.5 us. On the model's detector block at typ, det averaged from 1.0 to 1.5 us reads 0.12% below the average from 1.5 to 2.0 us. Both decks now end the tone at 1.5 us. On the receiver, the sens bench's responsivity moved by -0.15%, -0.15% and -0.09% at typ, slow and fast (trapezoidal steps, 51,983 against 52,062 V/W at typ).
+
+The responsivity was also taken from the model's detector block (the match, the drawn detector, stage 1 with its servo and the bias tree) instead of the receiver, which costs about a third of the CPU. It read 1.6%, 1.7% and 2.4% high at typ, slow and fast (52,916 against 52,062 V/W at typ, 2 us tones). The core's wiring adds only 1.1 fF on rf and 3.5 fF on det over the cells, so the cause is elsewhere and was not found. Because the agreement is not within 1%, the sens bench keeps its tone on the whole receiver.
+
 ## Layout traps
 
 Met while drawing the detector, gain stage, servo and core in Magic from the kit's generators:
