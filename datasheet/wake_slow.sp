@@ -17,9 +17,12 @@ Venv env 0 pwl(0 0 0.5u 0 0.55u 6.325m 5.5u 6.325m 5.55u 0)
 Bsrc src 0 v = v(env)*sin(2*3.14159265358979*2.4e9*time)
 Rs src rfin 50
 
+* trapezoidal steps under the carrier, as in the wake bench
+.option method=trap
+
 .control
-* Keep the 20 ps step limit of the wake bench. The 10 ns print step only sets the grid
-* that linearize samples the waveform onto.
+* The step limit stays at 20 ps through the space as well. The 10 ns print step only sets the
+* grid that linearize samples the waveform onto.
 save wake vdd xdut.det xdut.sl xdut.vth
 tran 10n 10.5u 0 20p
 

@@ -122,7 +122,7 @@ The picture is drawn from `build/layout/core.gds` by `doc/plot_core.py` (`KLAYOU
 
 ## Testbenches
 
-Each bench in `benches/` is a plain ngspice deck that prints its figures as `name = number`. signoff supplies the models, corner, temperature, mismatch seed and cells, with the drawn ones from their extraction. The benches that carry the 2.4 GHz carrier (wake, pattern, sens, detector_step and the model's detector block) take trapezoidal steps, because Gear's damping read the detector step 7 to 10% low at the step that its error control takes (doc/design-notes.md, Carrier integration). The receiver benches instantiate `bilowa`:
+Each bench in `benches/` is a plain ngspice deck that prints its figures as `name = number`. signoff supplies the models, corner, temperature, mismatch seed and cells, with the drawn ones from their extraction. The benches that carry the 2.4 GHz carrier (wake, pattern, sens, detector_step, the model's detector block and the datasheet's wake plot) take trapezoidal steps, because Gear's damping read the detector step 7 to 10% low at the step that its error control takes (doc/design-notes.md, Carrier integration). The receiver benches instantiate `bilowa`:
 
 | Bench | Analysis | Rows |
 |---|---|---|

@@ -172,10 +172,10 @@ The wake bench sends one 100 kbps Manchester bit from the operating point, a 5 u
 
 | Input | Corner | Delay (us) | Recovery (us) | Detector step (mV) | Run |
 |---|---|---|---|---|---|
-| -40 dBm | typ | 0.226 | 2.48 | 4.49 | wake bench, CI run of commit 3fb6a23, extracted core |
-| -40 dBm | slow | 0.236 | 2.67 | 5.16 | wake bench, CI run of commit 3fb6a23, extracted core |
-| -40 dBm | fast | 0.242 | 2.27 | 3.74 | wake bench, CI run of commit 3fb6a23, extracted core |
-| -20 dBm | typ | 0.152 | 2.89 | 167 | wake bench at -20 dBm, `signoff sim` on commit cbf96a8 (doc/crossings.md), extracted core |
+| -40 dBm | typ | 0.223 | 2.47 | 5.06 | wake bench, CI run of commit c79b623, extracted core |
+| -40 dBm | slow | 0.234 | 2.71 | 5.77 | wake bench, CI run of commit c79b623, extracted core |
+| -40 dBm | fast | 0.235 | 2.24 | 4.29 | wake bench, CI run of commit c79b623, extracted core |
+| -20 dBm | typ | 0.152 | 2.89 | 167 | wake bench at -20 dBm, `signoff sim` on commit cbf96a8 with Gear steps (doc/crossings.md), extracted core |
 | -20 dBm | slow | 0.166 | 3.38 | 171 | as above |
 | -20 dBm | fast | 0.154 | 2.41 | 164 | as above |
 
@@ -183,7 +183,7 @@ At -20 dBm stage 1's output falls 180 to 280 mV below rest and a2 rises 320 to 4
 
 ![Wake bench at slow](wake_slow.png)
 
-The plot is drawn by doc/plot_wake.py from the wake_slow bench of datasheet/datasheet.toml at slow on the extracted core, with the match, the slicer and the bias tree from their schematics. The bench has the stimulus of benches/wake.sp and samples wake, sl, vth and det every 10 ns. The shaded span is the mark, and the dotted line marks wake low. The run on commit faec52a gives a delay of 0.236 us and a recovery of 2.67 us, as the wake bench of the CI run does at slow. The plot was not redrawn after the gate resistor, the bias filter and the match changed, so it shows the circuit of that commit.
+The plot is drawn by doc/plot_wake.py from the wake_slow bench of datasheet/datasheet.toml at slow on the extracted core, with the match, the slicer and the bias tree from their schematics. The bench has the stimulus of benches/wake.sp and samples wake, sl, vth and det every 10 ns. The shaded span is the mark, and the dotted line marks wake low. The run was made with this deck, on trapezoidal steps, on the circuit of commit c79b623, and gives a delay of 0.234 us and a recovery of 2.68 us. The wake bench of the CI run gives 0.234 us and 2.71 us at slow, with steps of up to 2 ns in the space where this deck holds them to 20 ps.
 
 After the mark, sl does not stop at its rest level. It climbs past vth and ends the space 175 mV above it (24 mV at rest), and is still settling. A mark that follows within the space must therefore pull sl farther than from rest before wake rises. The bench was not run on a second mark.
 
