@@ -34,6 +34,10 @@ The runs start in the order of the rows, and the locked rows come first, so the 
 
 The pattern run took 1,538 s of CPU, 2.5% over the aim of 25 CPU-minutes for one run, and stands in signoff/pending as pattern_cpu. Every other run took at most 13.4 CPU-minutes. On a machine 1.6 times slower, with up to 1.9 times more from runs sharing its memory, the pattern run would take about 78 minutes against its 90-minute time-out, and a wake run about 41 minutes against 60. The whole run would take about 82 minutes there, inside CI's 120.
 
+## Eight-core run of commit 964e79a
+
+Commit 964e79a has the benches of c79b623 and changes only documents, signoff/pending and the datasheet's wake plot deck, which CI does not run. A clean clone of it was run the same way, but on all eight cores (`CI=true bash .ci/run`, empty HOME). It exited 0 after 1,734 s (29 minutes), in 5,508 s (92 CPU-minutes) of user plus sys time, and every configuration ended `SIGNOFF PASS` with the three faults caught. The spec's runs all started at once. The pattern run took 1,494 s of CPU and set the wall time, the three wake runs took 795 to 798 s, the sens runs 177 to 188 s and the model runs 84 to 89 s.
+
 ## Earlier runs
 
 A clean clone of commit 9c0a6ea was run as CI runs it (`CI=true bash .ci/run`, empty HOME, the shared folder beside the clone) on the 8-core development machine, with `/usr/bin/time` around it. It ended with exit code 0. `signoff run signoff/bilowa.toml` ended `SIGNOFF OPEN`, open only on model_gain, and the four cell configurations ended `SIGNOFF PASS`. Every bench of signoff/bilowa.toml simulates the extracted core, which holds 83 devices.
