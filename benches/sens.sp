@@ -36,8 +36,8 @@ setplot noise1
 wrdata noise.txt onoise_spectrum
 
 * detector step on a continuous -45 dBm tone
-* det is averaged from 0.9 to 1.4 us after the tone starts, where it reads 0.12% below its level
-* half a microsecond later.
+* det is averaged from 0.9 to 1.4 us after the tone starts, where the responsivity reads 0.09 to
+* 0.15% below a 2 us tone's at the three corners.
 save xdut.det
 tran 20p 1.5u 0 20p
 meas tran det_rest avg v(xdut.det) from=0 to=0.1u
