@@ -13,7 +13,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 MODELS := $(basename $(notdir $(wildcard model/*.va)))
 
-.PHONY: wake test pytest signoff layout model model-samples ber false-wake low-rate crossings sizing results plots clean
+.PHONY: wake test pytest signoff layout model model-samples ber false-wake low-rate cosim correlator correlator-flow correlator-plot crossings sizing results plots clean
 
 # Run the wake bench at typical on the drawn core and print its figures
 wake: layout
@@ -49,6 +49,24 @@ model-samples: layout model
 # Each reuses the runs of make model-samples, so run that first after a circuit change.
 ber false-wake low-rate: model
 	OMP_NUM_THREADS=1 $(PYTHON) -m bilowa_model.sweeps $@
+
+# Run the correlator's testbench in Icarus, as its bench in signoff/bilowa.toml does
+correlator:
+	SIGNOFF_DIR=build/correlator sh benches/correlator.sh
+
+# Run the correlator's flow from RTL to GDS and print its figures
+correlator-flow:
+	bash flow/run.sh
+
+# Redraw the correlator's layout for the datasheet from the last flow run
+correlator-plot:
+	$(PYTHON) flow/layout_png.py
+
+# Run the chain model with the wake correlator from the antenna to wake_irq, outside CI
+# The model bench's nominal runs at typ and slow go to build/cosim/model.
+cosim: layout model
+	$(SIGNOFF) sim sweeps/sweeps.toml model --corner typ,slow --samples 0 -j 2 --out build/cosim/model
+	OMP_NUM_THREADS=1 $(PYTHON) -m bilowa_model.cosim
 
 pytest:
 	$(PYTHON) -m pytest -q tests

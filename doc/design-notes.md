@@ -201,3 +201,24 @@ The model bench (`python3 -m bilowa_model.bench`, listed as the bench `model`) f
 - The first recovery fit measured the time to return within 10 mV of rest up to the end of the record, which took in the next step, and the fit returned a slew rate of 9 V/s. The window now ends where the next step begins.
 - The servo's correction was held at its range limits by a conductance of 1e3 times the node capacitance. Against the servo's own drive this let the correction run 17 mV past the limit, so a 29 mV offset at det still looked held. The planted detector-reference fault showed it: the transistors' chain lost its gain and the model's did not. The conductance is now 1e6, and the model's chain gain then falls to about -227 dB under that fault.
 - The model recovers more slowly than the transistors. On the -40 dBm mark at typ the model's wake falls 3.7 us after the mark, and the wake bench's 2.48 us. Saved waveforms of both show why: the transistor stage 2 falls from its 315 mV peak quickly at first, because its diode load is in strong inversion there, while the model's rate-limited pole falls at a fixed rate until it is near rest. The model's slew is fitted to the time to come within 10 mV on a single stage, so it matches that time, but not the shape that the chain sees. Recovery has no row on the model. The bit-error and 10 kbps sweeps sample each chip at 90% of its length, so they are not affected at 100 kbps, but the model's own wake_low reads 0.06 at typ and up to 0.17 over the samples at slow.
+
+## Chip timing in the correlator
+
+The first chip tracker followed both edges of the raw bit with a fractional phase loop and decided each chip at the centre between them. A Python model of the sampling (a scratch script, not in the project) sent 600 to 800 random chips through it at 40 sample phases, with the host clock off by -3 to +3% and the raw bit's delays at each corner. It locked with its decisions on the chip boundaries in some runs and made hundreds of chip errors at +-2%. The falling edge trails a mark's end by 2.2 to 3.4 us (wake bench at -40 dBm, and the -20 dBm crossing), nearly half a chip more than the rising edge, so a loop that averages the two has a second stable lock half a chip away. A second-order loop on rising edges with a learned falling-edge offset did no better at +-2%.
+
+The tracker now restarts the chip at every rising edge, which the slicer gives within 0.25 us of a mark's start, and decides a chip on the AND of its third and fourth samples. A mark holds the raw bit high through both samples. A space leaves it low for at least one of them whenever the raw bit falls back within 3.75 us of the mark's end, because the two samples lie 2.5 to 5 us after the rising edge and 1.25 us apart. In the same model this made no chip error at any phase, clock error or corner, nor with the -20 dBm delays. The testbench (benches/correlator_tb.sv) repeats the check on the RTL.
+
+Icarus 13 returned 1 for `$isunknown` of a concatenation that mixes wires and a variable, all at 0, so the testbench's unknown-output check uses an XOR reduction compared with x.
+
+## Correlator power
+
+The first flow run of the correlator (`bash flow/run.sh`, typical Liberty, 800 kHz, activity from a 2 ms idle stream of about 200,000 raw-bit toggles a second on the routed netlist with its typical delays) gives 3.67 uW against the 1.5 uW budget. This is attempt 1 of the correlator_power row, which stands in signoff/pending.
+
+| Part | Power (uW) |
+|---|---|
+| registers (21 on the 800 kHz clock, 64 history and 7 fill flops on the gated chip clock) | 1.76 |
+| combinational logic, mostly the 64-bit mismatch count | 1.32 |
+| clock tree | 0.59 |
+| leakage | 0.15 |
+
+A register on the free-running clock costs 45 to 75 nW here, not the 29 nW of the budget, which counted only the clock pin's energy with the data still. The mismatch count re-evaluates with its glitches on every chip, because the random chips at rest change half the history's comparisons each time. The flow's first clock tree of large buffers took 1.66 uW, and a tree of sg13g2_buf_1 and buf_2 takes 0.59 uW. What remains points at the architecture. The prescaler's four flops never change at rate 0 but are still clocked, and the count could be made serially over the three clocks between chips, or only when the first chips of the window already lie close to the pattern.
