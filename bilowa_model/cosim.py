@@ -10,13 +10,11 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
+from bilowa_measure import OutputError, read_wave, toggle_rate
 
-from bilowa_measure import OutputError, noise_samples, read_wave, toggle_rate, write_filesource
-
-from .bench import fit_blocks, write_params
-from .spice import ROOT, place, place_osdi, run
-from .sweeps import CORNERS, IDLE_TIME, NOISE_STEP, SETTLE, input_noise, keyed
+from .bench import fit_blocks
+from .spice import ROOT, place, run
+from .sweeps import CORNERS, IDLE_TIME, SETTLE, keyed, write_inputs
 
 OUT = ROOT / "build" / "cosim"
 RUNS = OUT / "model" / "spec" / "model"
@@ -73,20 +71,7 @@ def compile_rtl():
 def prepare(params, supply, folder, points, stop, seed, vvp):
     """Fill a fresh run folder with the deck, model, stimulus, noise and compiled RTL."""
     shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    place_osdi(folder)
-    write_params(params, supply, folder / "params.spice")
-
-    # Write the carrier power and the seeded noise as sweeps.simulate does
-    with open(folder / "power.txt", "w") as handle:
-        for moment, value in points:
-            handle.write(f"{moment:.9e} {value:.6e}\n")
-        handle.write(f"{stop + 1e-6:.9e} {points[-1][1]:.6e}\n")
-    count = int(np.ceil(stop / NOISE_STEP)) + 2
-    white, flicker = input_noise(params)
-    write_filesource(folder / "noise.txt", NOISE_STEP, noise_samples(seed, count, NOISE_STEP, white, flicker))
-    (folder / "timing.spice").write_text(f".tran 0.1u {stop:.9g} 0 {NOISE_STEP:g}\n")
-
+    write_inputs(params, supply, folder, points, stop, seed)
     place(DECK, folder)
     shutil.copyfile(vvp, folder / VVP)
 

@@ -71,8 +71,8 @@ def input_noise(params):
     return math.sqrt(white), math.sqrt(flicker)
 
 
-def simulate(params, supply, folder, points, stop, seed, noisy=True):
-    """Run the chain model on a PWL of carrier power, with seeded noise at det; return the wake wave."""
+def write_inputs(params, supply, folder, points, stop, seed, noisy=True):
+    """Place the model, its parameters, the carrier power, the seeded noise and the time step."""
     folder.mkdir(parents=True, exist_ok=True)
     place_osdi(folder)
     write_params(params, supply, folder / "params.spice")
@@ -89,6 +89,10 @@ def simulate(params, supply, folder, points, stop, seed, noisy=True):
     grid = 0.1e-6
     (folder / "timing.spice").write_text(f".tran {grid:g} {stop:.9g} 0 {NOISE_STEP:g}\n")
 
+
+def simulate(params, supply, folder, points, stop, seed, noisy=True):
+    """Run the chain model on a PWL of carrier power, with seeded noise at det; return the wake wave."""
+    write_inputs(params, supply, folder, points, stop, seed, noisy)
     place("model/chain_bits.sp", folder)
     run("chain_bits.sp", folder, minutes=60)
     return read_wave(folder / "wake.txt")

@@ -269,14 +269,24 @@ with the run or test that covers it. The runs named are rows of
    * - Q1
      - A correlator clocked at every sample phase costs more than the power left.
      - serious
-     - Later step. The project row power_front_end holds the front end at 10.5 uW or less
-       at typ, which leaves 1.5 uW of the power row to the logic.
-     - power_front_end row, later step
+     - Only the synchroniser, the chip tracker and the interrupt run on the sample clock.
+       Each chip is decided once, and the 64-chip history shifts on a latch-and-AND gated
+       clock at the chip rate. The project rows power_front_end (10.5 uW) and
+       correlator_power (1.5 uW at 800 kHz, idle-stream activity) split the 12 uW row.
+       Not closed: the first flow run gives 3.67 uW, because a register on the free clock
+       costs 45 to 75 nW and the 64-bit mismatch count 1.32 uW. The row stands in
+       signoff/pending (doc/design-notes.md, Correlator power).
+     - power_front_end row; correlator_power row of the correlator_flow bench, missed
    * - Q2
      - One fixed sampling phase over 32 to 64 chips needs a host clock within 0.4 to 0.8%.
      - serious
-     - Later step.
-     - later step
+     - The chip tracker restarts the chip at every rising edge of the raw bit, at most
+       three chips apart in Manchester, and decides on the AND of the third and fourth
+       samples, which reads a space whenever the bit falls back within 3.75 us of the
+       mark's end. The datasheet states a clock within 2%.
+     - correlator_failures row (benches/correlator_tb.sv: clock 2% slow and fast at eight
+       phases with the delays of typ, slow, fast and the -20 dBm crossing, with and
+       without six chip errors); make cosim (doc/sweeps.md)
    * - Q3
      - The chain limits on its own noise at rest, so a linear noise check cannot validate
        the idle statistics.

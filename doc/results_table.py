@@ -21,7 +21,9 @@ SOURCE = {
     "servo_stability": "extracted leaf cells",
     "model_gain": "model against extracted core",
     "model_chain_gain": "model from extracted blocks",
+    "correlator_failures": "correlator RTL in Icarus",
 }
+FLOW_SOURCE = "routed correlator, OpenROAD flow"
 
 
 def rows():
@@ -67,7 +69,9 @@ def main():
     lines = [BEGIN, "",
              f"Figures from {run}. Each bench simulates the extracted layout of the drawn cells, "
              "and the match, the slicer and the bias tree, which are not drawn, from their schematics.",
-             "A corner's figure is its worst value over temperature and mismatch samples.", "",
+             "A corner's figure is its worst value over temperature and mismatch samples. "
+             "The correlator's rows run once and stand in the typ column, and the flow's slack rows "
+             "name the corner that they time.", "",
              "| Row | Limit | typ | slow | fast | Source | Status |", "|---|---|---|---|---|---|---|"]
     for row in rows():
         limit = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
@@ -92,7 +96,8 @@ def main():
         if row.get("stretch"):
             status += ", stretch"
         title = f"{row['name']} ({unit})" if unit else row["name"]
-        origin = SOURCE.get(row["name"], "extracted core") if any(cells) else ""
+        default = FLOW_SOURCE if row["name"].startswith("correlator_") else "extracted core"
+        origin = SOURCE.get(row["name"], default) if any(cells) else ""
         lines.append(f"| {title} | {limit} | " + " | ".join(cells) + f" | {origin} | {status} |")
     lines += ["", END]
 

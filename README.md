@@ -1,12 +1,14 @@
 # Bilowa
 
-Bilowa is a 2.4 GHz on-off-keyed wake-up receiver front end for the always-on domain of a sensor node, on IHP SG13G2. It turns the 50 ohm antenna port into a digital wake bit for Manchester data at 10 to 100 kbps, from one supply of 1.08 to 1.32 V between 0 and 70 C, with one 100 nA bias current from the host. A lumped LC match drives a PMOS square-law detector in subthreshold, and three common-source gain stages follow it. Each stage is held at its operating point by a five-transistor nanoamp OTA in DC feedback (the offset servo), so DC sees no gain and the chain never saturates on offset. A continuous-time comparator slices the last stage's output against a replica threshold. Every block is hand-written SPICE on sg13_lv MOS, cap_cmim and rhigh.
+Bilowa is a 2.4 GHz on-off-keyed wake-up receiver front end for the always-on domain of a sensor node, on IHP SG13G2. It turns the 50 ohm antenna port into a digital wake bit for Manchester data at 10 to 100 kbps, from one supply of 1.08 to 1.32 V between 0 and 70 C, with one 100 nA bias current from the host. A lumped LC match drives a PMOS square-law detector in subthreshold, and three common-source gain stages follow it. Each stage is held at its operating point by a five-transistor nanoamp OTA in DC feedback (the offset servo), so DC sees no gain and the chain never saturates on offset. A continuous-time comparator slices the last stage's output against a replica threshold. Every block is hand-written SPICE on sg13_lv MOS, cap_cmim and rhigh. A wake-pattern correlator in SystemVerilog (rtl/) decodes the raw wake bit on the host's always-on clock and raises wake_irq on a programmable 64-chip pattern.
 
 ```
              coils Q 15 (off core)  |<------------------------ drawn core ------------------------>|
  rfin --[ match ]-- rf --[ detector ]-- det --[ stage ]-- a1 --[ stage ]-- a2 --[ stage ]-- sl --[ slicer ]-- wake
                                 |                 each stage with its servo                    |            |
  ibias --[ bias ]-- vbd --------+   vref vbl vblf vbt vcl ----------------------------------------      vth ---+
+
+ wake --[ sync ]--[ chip tracker ]--[ 64-chip history, distance ]-- wake_irq      (rtl/, on clk from the host)
 ```
 
 ## Results
@@ -78,7 +80,7 @@ Run the tests (pytest, `make layout`, then `signoff run` on every configuration 
 make test
 ```
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, OpenVAF, Magic, Netgen and KLayout (with its Python module), Python 3 with its venv module, and GNU make. `.ci/install` makes a virtual environment in `build/venv` with numpy, scipy, pytest, the klayout module and matplotlib, and the Makefile runs every Python tool from it, the benches' post scripts included, so the set-up works with Debian's own python3 as well as with another python3 first on PATH. `make layout` draws the cells into `build/layout/`, `make model` compiles the Verilog-A model into `build/model/`, and `make test` does both first. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, OpenVAF, Magic, Netgen and KLayout (with its Python module), Icarus Verilog, Yosys (with read_slang), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with its venv module, and GNU make. `.ci/install` makes a virtual environment in `build/venv` with numpy, scipy, pytest, the klayout module and matplotlib, and the Makefile runs every Python tool from it, the benches' post scripts included, so the set-up works with Debian's own python3 as well as with another python3 first on PATH. `make layout` draws the cells into `build/layout/`, `make model` compiles the Verilog-A model into `build/model/`, and `make test` does both first. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 ## Ports
 
@@ -89,6 +91,11 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | ibias | input | 100 nA from the host into the bias tree |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
+| clk | input | correlator clock from the host's always-on domain, four samples a chip (800 kHz for 100 kbps), within 2% |
+| rst_n | input | correlator reset, asserted low asynchronously, released synchronously |
+| pattern[63:0], tolerance[6:0], rate[3:0] | input | static correlator settings: the chip pattern, the chip errors allowed, and a sample every rate + 1 clocks |
+| wake_clear | input | clears wake_irq, synchronous to clk |
+| wake_irq | output | asserted when the last 64 chips lie within tolerance of pattern, held until cleared |
 
 ## Blocks
 
@@ -137,6 +144,8 @@ Each bench in `benches/` is a plain ngspice deck that prints its figures as `nam
 | loop | voltage injection at each servo's output, on the drawn leaf cells, with the loop's sign checked at 10 mHz | servo_stability |
 | startup | 60 ms transient from a 100 us supply ramp, until sl holds within 40 mV of vth and the supply current within 2% of its final value | startup |
 | model | command bench `python3 -m bilowa_model.bench`: block runs, fits, then the Verilog-A chain | model_gain, model_chain_gain |
+| correlator | command bench `sh benches/correlator.sh`: the self-checking testbench benches/correlator_tb.sv in Icarus on rtl/, at 64 and 32 chips | correlator_failures |
+| correlator_flow | command bench `bash flow/run.sh`: the OpenROAD flow from rtl/ to a routed block, slack at slow and fast with a 5% derate, DRC, area, and power from a gate-level idle-stream simulation | correlator_setup_slow and the other correlator_ rows |
 
 Each drawn cell has a bench of its own in a configuration of kind analog, with its bias lines made by diode fixtures in the deck, so that only drawn cells are simulated:
 
@@ -175,7 +184,7 @@ The model carries three sweeps that are too long for CI. Run `make model-samples
 | `make false-wake` | 20 ms at rest with the same noise, typ and slow, toggles of the raw wake bit per second |
 | `make low-rate` | 10 kbps Manchester after 2 ms of marks and after 2 ms of spaces, at -45 dBm without noise, typ and the 30 samples at slow |
 
-doc/sweeps.md records each run. The noise is a seeded waveform read by XSPICE's filesource, with a density of white plus 1/f fitted to the block runs' .noise, because the model's own noise sources are silent in a transient.
+`make cosim` runs the model with the correlator's RTL from the antenna to wake_irq through ngspice's d_cosim and Icarus (model/chain_cosim.sp, bilowa_model/cosim.py). doc/sweeps.md records each run. The noise is a seeded waveform read by XSPICE's filesource, with a density of white plus 1/f fitted to the block runs' .noise, because the model's own noise sources are silent in a transient.
 
 ## Sign-off status
 
@@ -187,5 +196,6 @@ doc/sweeps.md records each run. The noise is a seeded waveform read by XSPICE's 
 | tests/faults/servo_mirror_via_missing.patch | one via of the servo mirror in layout/servo.tcl | LVS (signoff/servo.toml) |
 | tests/faults/detector_reference_halved.patch | the detector reference mirror in ip/bias.sp, which stays schematic, at half its fingers | model_chain_gain row (signoff/bilowa.toml) |
 | tests/faults/shunt_coil_to_ground.patch | the match's shunt coil in ip/match.sp returned to vss | supply_rejection row (signoff/bilowa.toml) |
+| tests/faults/tolerance_off_by_one.patch | the correlator's tolerance compare in rtl/pattern_match.sv made strict | correlator_failures row (signoff/bilowa.toml) |
 
-The open items, with their reasons, are listed in `signoff/pending`. `doc/datasheet.md` is the IP's datasheet, and `doc/sweeps.md` records the model's sweeps. See `doc/design_review.rst` for the review findings and the runs that cover them, `doc/design-notes.md` for the design failures met so far, and `doc/ci-time.md` for the time a CI run takes.
+The correlator's power row (correlator_power, 1.5 uW at 800 kHz) is not met: the first flow run gives 3.67 uW, and the row stands in `signoff/pending`. The open items, with their reasons, are listed in `signoff/pending`. `doc/datasheet.md` is the IP's datasheet, and `doc/sweeps.md` records the model's sweeps. See `doc/design_review.rst` for the review findings and the runs that cover them, `doc/design-notes.md` for the design failures met so far, and `doc/ci-time.md` for the time a CI run takes.

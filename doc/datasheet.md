@@ -1,10 +1,10 @@
 # Bilowa datasheet
 
-Bilowa is the analog front end of a 2.4 GHz on-off-keyed wake-up receiver for the always-on domain of a sensor node, on IHP SG13G2. It takes the carrier from a 50 ohm antenna port and gives you a digital wake bit that is high while a mark is received. Manchester data from 10 to 100 kbps is meant to be decoded from that bit by a wake-pattern correlator, which is not part of this IP. The front end runs from one supply of 1.08 to 1.32 V between 0 and 70 C and needs one 100 nA bias current from the host. It draws 9.9 uW at typ.
+Bilowa is the analog front end of a 2.4 GHz on-off-keyed wake-up receiver for the always-on domain of a sensor node, on IHP SG13G2. It takes the carrier from a 50 ohm antenna port and gives you a digital wake bit that is high while a mark is received. A wake-pattern correlator in synthesisable SystemVerilog comes with the IP. It decodes Manchester chips at 10 to 100 kbps from that bit on your always-on clock and raises wake_irq when it finds your pattern. The front end runs from one supply of 1.08 to 1.32 V between 0 and 70 C and needs one 100 nA bias current from the host. It draws 9.9 uW at typ.
 
 A lumped LC match with two external coils drives a PMOS square-law detector in subthreshold. Three common-source gain stages follow, each held at its operating point by its own offset servo (a five-transistor OTA in DC feedback), so the chain has no gain at DC and never saturates on offset. A continuous-time comparator slices the last stage's output against a replica threshold. Every block is hand-written SPICE on sg13_lv MOS, cap_cmim and rhigh.
 
-Unless a figure says otherwise, it comes from ngspice on the extracted layout of the drawn cells (the detector, the gain stage, the servo and the core that holds them), with the match, the slicer and the bias tree from their schematics, because these three are not drawn. The last four sections come from the behavioural model, and say so.
+Unless a figure says otherwise, it comes from ngspice on the extracted layout of the drawn cells (the detector, the gain stage, the servo and the core that holds them), with the match, the slicer and the bias tree from their schematics, because these three are not drawn. The correlator's figures come from its RTL in Icarus and from its OpenROAD flow, and the last four sections from the behavioural model, and each says so.
 
 ## Block diagram
 
@@ -13,6 +13,9 @@ Unless a figure says otherwise, it comes from ngspice on the extracted layout of
  rfin --[ match ]-- rf --[ detector ]-- det --[ stage 1 ]-- a1 --[ stage 2 ]-- a2 --[ stage 3 ]-- sl --[ slicer ]-- wake
                                |                servo 1            servo 2            servo 3               |
  ibias --[ bias tree ]-- vbd --+   vref vbl vblf vbt vcl to the stages and servos               vth vbc ----+
+
+ wake --[ sync ]--[ chip tracker ]-- chip --[ 64-chip history and distance ]-- wake_irq
+          clk, rst_n, rate             chip clock gate     pattern, tolerance
 ```
 
 | Cell | Drawn | Contents |
@@ -24,6 +27,7 @@ Unless a figure says otherwise, it comes from ngspice on the extracted layout of
 | core | yes | the detector and three gain stages, each beside its servo |
 | slicer | no | PMOS-input comparator, second stage, starved inverters |
 | bias | no | mirror tree from ibias, vref and vth replicas, clamp gate, filtered stage bias |
+| wake_correlator | flow | synchroniser, chip tracker, clock gate and 64-chip correlator in rtl/, placed and routed by the OpenROAD flow in flow/ |
 
 ## Ports
 
@@ -35,7 +39,7 @@ Unless a figure says otherwise, it comes from ngspice on the extracted layout of
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
 
-The benches load wake with 10 fF. The output inverter is sized to drive about 13 fF in a few ns, so you should place the correlator's input close to the IP.
+The correlator's ports are listed in its own section below. The benches load wake with 10 fF. The output inverter is sized to drive about 13 fF in a few ns, so you should place the correlator's input close to the IP.
 
 ## Operating conditions
 
@@ -187,6 +191,64 @@ The plot is drawn by doc/plot_wake.py from the wake_slow bench of datasheet/data
 
 After the mark, sl does not stop at its rest level. It climbs past vth and ends the space 175 mV above it (24 mV at rest), and is still settling. A mark that follows within the space must therefore pull sl farther than from rest before wake rises. The bench was not run on a second mark.
 
+## Wake-pattern correlator
+
+The correlator (rtl/wake_correlator.sv) turns the raw wake bit into a wake interrupt. A two-flop synchroniser brings the bit onto your clock. The chip tracker samples it four times a chip, restarts the chip at every rising edge and decides each chip on the AND of its third and fourth samples. Rising edges set the timing because the slicer gives them within 0.25 us of a mark's start, while the bit falls 2.2 to 3.4 us after a mark ends, so a space reads low only late in its chip. Each decided chip is shifted into a 64-chip history on a gated clock, and wake_irq is asserted on the clock after a chip that leaves the history within `tolerance` chips of `pattern`. No preamble is needed, because the first mark of a packet restarts the chip timing.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| clk | input | 1 | always-on clock from the host, four samples a chip at rate 0 |
+| rst_n | input | 1 | reset, asserted low asynchronously, released on the second clock edge |
+| wake | input | 1 | raw wake bit of the front end, asynchronous |
+| pattern | input | 64 | chip pattern, pattern[63] received first, a mark is 1 |
+| tolerance | input | 7 | chip errors allowed in a match |
+| rate | input | 4 | the bit is sampled every rate + 1 clocks |
+| wake_clear | input | 1 | clears wake_irq on a clock edge, synchronous to clk |
+| wake_irq | output | 1 | asserted on a match and held until wake_clear or reset |
+
+The clock must run at four times the chip rate times rate + 1, within 2% (800 kHz at rate 0 for 100 kbps, 80 kHz at rate 0 or 800 kHz at rate 9 for 10 kbps). pattern, tolerance and rate are static settings from the host in the clk domain. A new pattern or tolerance is used from the next chip, and a new rate from the next sample, even in the middle of a count. After a reset the correlator must decide 64 chips before wake_irq can be asserted. The length of the history is a parameter (CHIPS, 32 or 64), and the figures here are for the shipped 64.
+
+The shipped pattern is 64'h999a_6a9a_5965_6a56, the 32-bit word 0xab7b2471 in Manchester chips (1 as mark then space). Shifted against itself with rest or a second copy on either side, it differs in at least 28 chips, so a partly received packet never matches at any tolerance up to 27. The shipped tolerance is 6. For equiprobable and independent chips, a window lies within t chips of the pattern with probability P(t) = sum over k from 0 to t of C(64, k) / 2^64, and the correlator tests once a chip:
+
+| Tolerance | P(t) | False matches at 200,000 tests a second |
+|---|---|---|
+| 4 | 3.7e-14 | one in 38,000 hours |
+| 6 (shipped) | 4.5e-12 | one in 310 hours |
+| 8 | 2.8e-10 | one in 5 hours |
+
+The raw bit at rest is neither equiprobable nor independent from chip to chip, so these rates are the arithmetic for random chips and not yet the false-wake rate of the IP. The testbench's random streams check the arithmetic itself (below).
+
+Timing was checked in the testbench (benches/correlator_tb.sv, the correlator bench of `signoff run signoff/bilowa.toml`, in Icarus on the RTL) with the raw bit's delays typed in from the wake bench at each corner and from the -20 dBm crossing. The bench sends the pattern at 16 sample phases and the three corners' delays, with 0 to 12 chip errors at tolerances 0 to 12 and one error more, with the clock 2% slow and 2% fast at eight phases and four delay sets, across resets in the middle of a pattern, and across rate changes between 100, 50 and 10 kbps. It checks that wake_irq is never unknown once reset is asserted. On commit 755f705 every one of its 489 checks at 64 chips and 445 at 32 chips passed, and the longest time from a packet's end to wake_irq was 5.8 us. The planted fault tests/faults/tolerance_off_by_one.patch fails it.
+
+| Random-stream check, 100,000 random chips | Found | Expected |
+|---|---|---|
+| 64 chips, tolerance 19 | 70 | 78.1 |
+| 64 chips, tolerance 21 | 414 | 407.1 |
+| 64 chips, tolerance 6 | 0 | 0.0 |
+| 32 chips, tolerance 6 | 29 | 26.7 |
+| 32 chips, tolerance 7 | 105 | 105.1 |
+
+The testbench fails a count that lies more than 4 sqrt(E) + 2 from its expectation E.
+
+### Power and area
+
+The block is placed and routed by the OpenROAD flow in flow/ on the kit's standard cells (`make correlator-flow`, the correlator_flow bench). The figures below come from its run on commit 755f705, on the routed netlist with parasitics extracted by the flow's RCX rules. Timing is judged at each corner with that corner's Liberty alone, with a 5% derate on cells and nets. Power is taken at the typical corner at 800 kHz, with the activity of a 2 ms gate-level simulation of an idle stream of about 200,000 raw-bit toggles a second.
+
+| Figure | Value | Row |
+|---|---|---|
+| setup slack, slow / fast | 8.68 / 9.45 ns | at least 0 |
+| hold slack, slow / fast | 0.179 / 0.045 ns | at least 0 |
+| detailed-route DRC and KLayout DRC violations | 0 and 0 | 0 |
+| standard-cell area | 11,629 um2 | |
+| die area | 39,058 um2 | at most 42,000 um2 |
+| power at 800 kHz, idle stream | 3.67 uW | at most 1.5 uW, not met |
+
+The power row is not met. The registers take 1.76 uW, the 64-bit mismatch count 1.32 uW, the clock tree 0.59 uW and leakage 0.15 uW. With the front end's 9.9 uW, the receiver and correlator together draw about 13.5 uW at typ, over the 12 uW of the power row. The setup slack is set by the 10 ns bound on the asynchronous inputs, and clock-to-clock paths have about 970 ns of slack.
+
+![Routed wake correlator](correlator_layout.png)
+
+The picture is drawn by flow/layout_png.py (`make correlator-plot`) from the GDS of the flow run.
+
 ## RF input
 
 The match is a 5 pF DC block at the pad, then a shunt coil to vdd and a series coil to the detector's coupling cap. Both coils are off chip. In the netlist each is an ideal inductor with a series resistor that gives a Q of 15 at 2.4 GHz, so the loss is right only near the carrier. No self-resonance is modelled, and the match assumes coils whose self-resonance lies well above 2.4 GHz.
@@ -274,7 +336,7 @@ On the model with seeded noise, 100 kbps Manchester meets a bit-error rate of 1e
 
 ## Idle false-wake rate
 
-With no carrier, the raw wake bit toggles about 197,000 times a second at typ and 176,000 at slow (model, `make false-wake`, 20 ms of model time, doc/sweeps.md). The rms noise at sl is about ten times the rest offset X, so the raw bit cannot be used as a wake signal on its own. A wake-pattern correlator after this IP must reject these toggles.
+With no carrier, the raw wake bit toggles about 197,000 times a second at typ and 176,000 at slow (model, `make false-wake`, 20 ms of model time, doc/sweeps.md). The rms noise at sl is about ten times the rest offset X, so the raw bit cannot be used as a wake signal on its own. The correlator rejects these toggles. In 20 ms at rest on the model with seeded noise, co-simulated with the correlator's RTL (`make cosim`, doc/sweeps.md), wake_irq stayed low at typ and slow, and the history never came closer to the shipped pattern than 21 chips. A false-wake rate with its bound is not yet given.
 
 ## 10 kbps
 

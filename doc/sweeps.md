@@ -51,3 +51,31 @@ The raw bit toggles about every 5 us at rest, because the rms noise at sl (about
 | slow | 30 samples | 1.000 in every sample (worst() picks sample 1) | 0 |
 
 At typ the first data chip, a mark that continues the 2 ms run, reads as a space. During the run the chain's three highpasses have taken the wake bit low, then high again, and it is low once more when the data begins. The 100 us space that follows, which is the case that the design review feared, reads correctly, and so does every later chip. At slow the wake bit happens to be high at the end of the run. This case stays open at typ. A correlator that begins to decode after a preamble, not straight after a long carrier, does not see it.
+
+## From the antenna to wake_irq
+
+`make cosim` runs the chain model and the wake-pattern correlator together in one ngspice transient. The deck model/chain_cosim.sp is the keyed-carrier deck of the sweeps above with a digital side added. The raw wake bit passes an adc_bridge that switches at vdd/2 and drives the correlator's RTL, which runs on Icarus Verilog inside an XSPICE d_cosim instance. The wrapper model/cosim_top.sv ties the shipped settings (pattern 64'h999a6a9a59656a56, tolerance 6, rate 0) and brings out wake_irq, the chip strobe and the pattern distance. A free-running 800 kHz clock gives four samples a chip, and the reset is released after 5 us.
+
+The target first runs the model bench once at typ and at slow without mismatch (`signoff sim sweeps/sweeps.toml model --corner typ,slow --samples 0 --out build/cosim/model`). It then runs `python3 -m bilowa_model.cosim`, which places each run in its own folder under build/cosim/ and writes build/cosim/cosim.json. The driver exits non-zero when a run misses its expectation, a simulation or file is missing, or a log holds a d_cosim error or warning. Each ngspice run uses one thread, and the target took about 3 minutes.
+
+Every run uses noise seed 0, generated and referred to det as in the sweeps above. A wake packet is the 64 chips of the pattern at 100 kbps, sent once after 300 us of settling at rest and followed by 20 spaces. The rest run is 20 ms without carrier after the same settling. Note that the d_cosim output delay is 0.5 us, longer than the longest time step. With the 1 ns default, Icarus ran ahead of ngspice after a rejected step and the shim reported a time reversal. The driver takes the delay off every time it reports.
+
+The runs were made on 2026-12-24 with `make cosim` on commit 755f705. The driver was run once more after its input files came to be written by the sweeps' own code, on the model runs of that target, and gave the same figures. The figures come from the model, with parameters from the nominal model bench runs of that commit, not from the make model-samples run of the tables above.
+
+| Corner | Run | wake_irq | Least distance to the pattern |
+|---|---|---|---|
+| typ | packet at -45 dBm | rose 5.6 us after the packet's end | 1 |
+| typ | packet at -40 dBm | rose 5.6 us after the packet's end | 1 |
+| typ | 20 ms at rest | stayed low | 21 |
+| slow | packet at -45 dBm | rose 5.6 us after the packet's end | 1 |
+| slow | packet at -40 dBm | rose 5.6 us after the packet's end | 1 |
+| slow | 20 ms at rest | stayed low | 21 |
+
+In every packet run one chip near the start of the packet is read wrongly, a space that follows the first mark (the second chip at -40 dBm and the third at -45 dBm). At rest the raw bit toggles on noise, so the chip timing at the packet's start can be set by a noise edge rather than by the first mark. In the typ run at -40 dBm a noise edge 1.6 us before the packet set the timing, and the raw bit then stayed high through both samples of the next chip. The tolerance of 6 absorbs this, but every packet spends one chip of it.
+
+| Corner | Chips decided at rest | Raw-bit crossings of vdd/2 | Toggles per second, hysteresis at 0.3 and 0.7 of vdd |
+|---|---|---|---|
+| typ | 3,778 | 5,357 (267,850 per second) | 204,750 |
+| slow | 3,780 | 4,787 (239,350 per second) | 184,350 |
+
+At rest the correlator decides about 189,000 chips a second, fewer than 200,000, because every rising edge of the raw bit restarts a chip. The adc_bridge counts every crossing of vdd/2, including the small ones that the hysteresis count ignores. Only one seed was run, and the Verilator path was not run.
