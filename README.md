@@ -17,8 +17,8 @@ Each row is judged by `signoff` at the three corners: typ (tt, 1.2 V, 27 C), slo
 
 <!-- results: written by doc/results_table.py -->
 
-Figures from the clean-clone CI run of commit c79b623 on 2026-12-24 (`CI=true bash .ci/run` pinned to two cores, empty HOME). Each bench simulates the extracted layout of the drawn cells, and the match, the slicer and the bias tree, which are not drawn, from their schematics.
-A corner's figure is its worst value over temperature and mismatch samples.
+Figures from the clean-clone CI run of commit 755f705 on 2026-12-24 (`CI=true bash .ci/run` pinned to two cores, empty HOME). Each bench simulates the extracted layout of the drawn cells, and the match, the slicer and the bias tree, which are not drawn, from their schematics.
+A corner's figure is its worst value over temperature and mismatch samples. The correlator's rows run once and stand in the typ column, and the flow's slack rows name the corner that they time.
 
 | Row | Limit | typ | slow | fast | Source | Status |
 |---|---|---|---|---|---|---|
@@ -42,6 +42,19 @@ A corner's figure is its worst value over temperature and mismatch samples.
 | model_chain_gain (dB) | at least 66 | 73.15 | 74.79 | 69.42 | model from extracted blocks | met |
 | supply_rejection (dB) | at least 30 | 38.29 | 36.67 | 39.78 | extracted core | met |
 | power_front_end (uW) | at most 10.5 | 9.858 |  |  | extracted core | met |
+| correlator_failures | at most 0 | 0 |  |  | correlator RTL in Icarus | met |
+| correlator_setup_slow (ns) | at least 0 | 8.678 |  |  | routed correlator, OpenROAD flow | met |
+| correlator_hold_slow (ns) | at least 0 | 0.179 |  |  | routed correlator, OpenROAD flow | met |
+| correlator_setup_fast (ns) | at least 0 | 9.447 |  |  | routed correlator, OpenROAD flow | met |
+| correlator_hold_fast (ns) | at least 0 | 0.045 |  |  | routed correlator, OpenROAD flow | met |
+| correlator_gating_hold_slow (ns) | at least 0 | 0.871 |  |  | routed correlator, OpenROAD flow | met |
+| correlator_gating_hold_fast (ns) | at least 0 | 0.34 |  |  | routed correlator, OpenROAD flow | met |
+| correlator_electrical_slow | at most 0 | 0 |  |  | routed correlator, OpenROAD flow | met |
+| correlator_electrical_fast | at most 0 | 0 |  |  | routed correlator, OpenROAD flow | met |
+| correlator_route_drc | at most 0 | 0 |  |  | routed correlator, OpenROAD flow | met |
+| correlator_klayout_drc | at most 0 | 0 |  |  | routed correlator, OpenROAD flow | met |
+| correlator_power (uW) | at most 1.5 | 3.67 (unmet) |  |  | routed correlator, OpenROAD flow | unmet |
+| correlator_area (um2) | at most 42000 | 3.906e+04 |  |  | routed correlator, OpenROAD flow | met |
 
 <!-- end of results -->
 
@@ -49,7 +62,7 @@ The drawn cells each have a configuration of their own with one row on the cell 
 
 <!-- cells: written by doc/results_table.py -->
 
-Figures from the clean-clone CI run of commit c79b623 on 2026-12-24 (`CI=true bash .ci/run` pinned to two cores, empty HOME), one configuration of kind analog for each cell, on its extracted layout.
+Figures from the clean-clone CI run of commit 755f705 on 2026-12-24 (`CI=true bash .ci/run` pinned to two cores, empty HOME), one configuration of kind analog for each cell, on its extracted layout.
 
 | Cell | Area (um2) | Wiring (fF) | Row | Limit | typ | slow | fast | Verdict |
 |---|---|---|---|---|---|---|---|---|

@@ -134,3 +134,13 @@ Commit b094db7 carries the bias filter, the match with its shunt coil to vdd, th
 The six-core run failed in the faults check, because tests/faults/detector_reference_halved.patch no longer applied to the bias tree once its mirror gates moved to the filtered line. The other two faults were caught. The make target stops at the first configuration that fails, so the four cell configurations were run afterwards in the same clone, and each ended `SIGNOFF PASS`. The patch was then regenerated (commit after b094db7) and checked on a patched copy with `signoff sim signoff/bilowa.toml model --corner typ,fast`, where the model's chain gain fell to -240.7 dB at typ and -209.4 dB at fast against the 66 dB of model_chain_gain. No whole CI run was made on the regenerated patch.
 
 On two cores the pattern bench sets the wall time. signoff starts the runs in the order of the rows, so the pattern run starts only after the three wake runs have shared the two cores, and then holds one core for about 50 minutes on its own. The run had passed 90 minutes while it was still in the pattern bench, so the 90-minute budget is not met, and it stands in signoff/pending as ci_two_cores. Levers not yet taken, each needing its own comparison: aiming the detector-reference fault at the gain row, which its patch collapses as well, instead of rerunning the model bench at every corner (about 9 CPU-minutes); taking the responsivity from the match and drawn detector with the core's rf wiring added (about 16 CPU-minutes, read 1.2% high without the wiring); and the sens and model tones ended at 1.5 us, checked again on the 40 kohm gate resistor (about 10 CPU-minutes).
+
+## Clean-clone run of commit 755f705, with the correlator
+
+Commit 755f705 adds the correlator's testbench (the correlator bench, Icarus, 64 and 32 chips), its OpenROAD flow (the correlator_flow bench) and the tolerance fault. A clean clone was run with `CI=true taskset -c 0,1 bash .ci/run`, an empty HOME and the shared folder beside it, while a `make cosim` run and one scratch flow run used other cores of the machine.
+
+| Run | Wall time | Result |
+|---|---|---|
+| two cores (0 and 1) | 3,122 s (52 minutes), `make test` 3,104 s | exit 0, signoff/bilowa.toml SIGNOFF OPEN on correlator_power alone (listed in signoff/pending), faults 4 of 4 caught, the four cell configurations SIGNOFF PASS |
+
+The ngspice runs took 5,543 s of CPU, read from /proc by a script outside the project. The pattern run took 1,537 s (pattern_cpu stays listed), each wake run 805 to 813 s, each sens run 202 to 209 s, and the model bench 87 to 94 s a corner. The correlator and correlator_flow benches and the tolerance fault add about 1, 2 and 1 minutes of one core (their own runs outside CI: 51 s, 124 s of CPU, and the testbench again), and the run took 51 s of wall time more than the run of commit c79b623.

@@ -206,7 +206,7 @@ The correlator (rtl/wake_correlator.sv) turns the raw wake bit into a wake inter
 | wake_clear | input | 1 | clears wake_irq on a clock edge, synchronous to clk |
 | wake_irq | output | 1 | asserted on a match and held until wake_clear or reset |
 
-The clock must run at four times the chip rate times rate + 1, within 2% (800 kHz at rate 0 for 100 kbps, 80 kHz at rate 0 or 800 kHz at rate 9 for 10 kbps). pattern, tolerance and rate are static settings from the host in the clk domain. A new pattern or tolerance is used from the next chip, and a new rate from the next sample, even in the middle of a count. After a reset the correlator must decide 64 chips before wake_irq can be asserted. The length of the history is a parameter (CHIPS, 32 or 64), and the figures here are for the shipped 64.
+The clock must run at four times the chip rate times rate + 1, within 2% (800 kHz at rate 0 for 100 kbps, 80 kHz at rate 0 or 800 kHz at rate 9 for 10 kbps). pattern, tolerance and rate are static settings from the host in the clk domain. A new pattern or tolerance is used from the next chip, and a new rate from the next sample, even in the middle of a count. After a reset the correlator must decide 64 chips before wake_irq can be asserted. A match on the same clock edge as wake_clear keeps wake_irq asserted, so no wake is lost to a clear. The length of the history is a parameter (CHIPS, 32 or 64), and the figures here are for the shipped 64.
 
 The shipped pattern is 64'h999a_6a9a_5965_6a56, the 32-bit word 0xab7b2471 in Manchester chips (1 as mark then space). Shifted against itself with rest or a second copy on either side, it differs in at least 28 chips, so a partly received packet never matches at any tolerance up to 27. The shipped tolerance is 6. For equiprobable and independent chips, a window lies within t chips of the pattern with probability P(t) = sum over k from 0 to t of C(64, k) / 2^64, and the correlator tests once a chip:
 
@@ -218,7 +218,7 @@ The shipped pattern is 64'h999a_6a9a_5965_6a56, the 32-bit word 0xab7b2471 in Ma
 
 The raw bit at rest is neither equiprobable nor independent from chip to chip, so these rates are the arithmetic for random chips and not yet the false-wake rate of the IP. The testbench's random streams check the arithmetic itself (below).
 
-Timing was checked in the testbench (benches/correlator_tb.sv, the correlator bench of `signoff run signoff/bilowa.toml`, in Icarus on the RTL) with the raw bit's delays typed in from the wake bench at each corner and from the -20 dBm crossing. The bench sends the pattern at 16 sample phases and the three corners' delays, with 0 to 12 chip errors at tolerances 0 to 12 and one error more, with the clock 2% slow and 2% fast at eight phases and four delay sets, across resets in the middle of a pattern, and across rate changes between 100, 50 and 10 kbps. It checks that wake_irq is never unknown once reset is asserted. On commit 755f705 every one of its 489 checks at 64 chips and 445 at 32 chips passed, and the longest time from a packet's end to wake_irq was 5.8 us. The planted fault tests/faults/tolerance_off_by_one.patch fails it.
+Timing was checked in the testbench (benches/correlator_tb.sv, the correlator bench of `signoff run signoff/bilowa.toml`, in Icarus on the RTL) with the raw bit's delays typed in from the wake bench at each corner and from the -20 dBm crossing. The bench sends the pattern at 16 sample phases and the three corners' delays, with 0 to 12 chip errors at tolerances 0 to 12 and one error more, with the clock 2% slow and 2% fast at eight phases and four delay sets, across resets in the middle of a pattern, and across rate changes between 100, 50 and 10 kbps. It checks that wake_irq is never unknown once reset is asserted. In the clean-clone CI run of commit 755f705, pinned to two cores, every one of its 489 checks at 64 chips and 445 at 32 chips passed, and the longest time from a packet's end to wake_irq was 5.8 us. The planted fault tests/faults/tolerance_off_by_one.patch fails it.
 
 | Random-stream check, 100,000 random chips | Found | Expected |
 |---|---|---|
@@ -232,7 +232,7 @@ The testbench fails a count that lies more than 4 sqrt(E) + 2 from its expectati
 
 ### Power and area
 
-The block is placed and routed by the OpenROAD flow in flow/ on the kit's standard cells (`make correlator-flow`, the correlator_flow bench). The figures below come from its run on commit 755f705, on the routed netlist with parasitics extracted by the flow's RCX rules. Timing is judged at each corner with that corner's Liberty alone, with a 5% derate on cells and nets. Power is taken at the typical corner at 800 kHz, with the activity of a 2 ms gate-level simulation of an idle stream of about 200,000 raw-bit toggles a second.
+The block is placed and routed by the OpenROAD flow in flow/ on the kit's standard cells (`make correlator-flow`, the correlator_flow bench). The figures below come from the flow bench in the clean-clone CI run of commit 755f705, on the routed netlist with parasitics extracted by the flow's RCX rules. Timing is judged at each corner with that corner's Liberty alone, with a 5% derate on cells and nets. Power is taken at the typical corner at 800 kHz, with the activity of a 2 ms gate-level simulation of an idle stream of about 200,000 raw-bit toggles a second.
 
 | Figure | Value | Row |
 |---|---|---|

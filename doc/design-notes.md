@@ -222,3 +222,5 @@ The first flow run of the correlator (`bash flow/run.sh`, typical Liberty, 800 k
 | leakage | 0.15 |
 
 A register on the free-running clock costs 45 to 75 nW here, not the 29 nW of the budget, which counted only the clock pin's energy with the data still. The mismatch count re-evaluates with its glitches on every chip, because the random chips at rest change half the history's comparisons each time. The flow's first clock tree of large buffers took 1.66 uW, and a tree of sg13g2_buf_1 and buf_2 takes 0.59 uW. What remains points at the architecture. The prescaler's four flops never change at rate 0 but are still clocked, and the count could be made serially over the three clocks between chips, or only when the first chips of the window already lie close to the pattern.
+
+Attempt 2 counted the 16 newest chips first and held the inputs of the count over the other 48 at zero unless those 16 already lay within the tolerance, which random chips do about once in four. On a scratch copy of commit 79e1d6d the testbench still passed every check, but the flow gave 4.11 uW, with the combinational share up from 1.32 to 1.80 uW. The gate signal changes on about a third of the chips and ripples through the whole count each time, so the change was not kept.
