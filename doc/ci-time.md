@@ -143,4 +143,4 @@ Commit 755f705 adds the correlator's testbench (the correlator bench, Icarus, 64
 |---|---|---|
 | two cores (0 and 1) | 3,122 s (52 minutes), `make test` 3,104 s | exit 0, signoff/bilowa.toml SIGNOFF OPEN on correlator_power alone (listed in signoff/pending), faults 4 of 4 caught, the four cell configurations SIGNOFF PASS |
 
-The ngspice runs took 5,543 s of CPU, read from /proc by a script outside the project. The pattern run took 1,537 s (pattern_cpu stays listed), each wake run 805 to 813 s, each sens run 202 to 209 s, and the model bench 87 to 94 s a corner. The correlator and correlator_flow benches and the tolerance fault add about 1, 2 and 1 minutes of one core (their own runs outside CI: 51 s, 124 s of CPU, and the testbench again), and the run took 51 s of wall time more than the run of commit c79b623.
+The ngspice runs took 5,543 s of CPU, read from /proc by a script outside the project. The pattern run took 1,537 s (pattern_cpu stays listed), each wake run 805 to 813 s, each sens run 202 to 209 s, and the model bench 87 to 94 s a corner. The correlator and correlator_flow benches and the tolerance fault add about 1, 2 and 1 minutes of one core (their own runs outside CI: 51 s, 124 s of CPU, and the testbench again), and the run took 49 s of wall time more than the run of commit c79b623.
