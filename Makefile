@@ -13,7 +13,7 @@ MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 MODELS := $(basename $(notdir $(wildcard model/*.va)))
 
-.PHONY: wake test pytest signoff layout model model-samples ber false-wake low-rate cosim missed-wake correlator correlator-flow correlator-plot crossings sizing results plots clean
+.PHONY: wake test pytest signoff layout model model-samples ber false-wake low-rate cosim missed-wake packet-10k correlator correlator-flow correlator-plot crossings sizing results plots clean
 
 # Run the wake bench at typical on the drawn core and print its figures
 wake: layout
@@ -74,6 +74,11 @@ missed-wake: layout model
 	@test -f build/cosim/model/spec/model/typ/stages.log -a -f build/cosim/model/spec/model/slow/stages.log || \
 	  $(SIGNOFF) sim sweeps/sweeps.toml model --corner typ,slow --samples 0 -j 2 --out build/cosim/model
 	OMP_NUM_THREADS=1 $(PYTHON) -m bilowa_model.missed_wake
+
+# Run one 10 kbps packet through the receiver on transistors at the three corners, outside CI
+# Its raw bit's delays are typed into the correlator's testbench.
+packet-10k: layout
+	$(SIGNOFF) sim sweeps/sweeps.toml packet_10k --corner typ,slow,fast -j 3 --out build/sweeps/packet_10k
 
 pytest:
 	$(PYTHON) -m pytest -q tests

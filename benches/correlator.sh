@@ -10,7 +10,7 @@ for chips in 64 32; do
   if [ "$chips" = 64 ]; then
     settings="-Pcorrelator_tb.CHIPS=64"
   else
-    settings="-Pcorrelator_tb.CHIPS=32 -Pcorrelator_tb.PATTERN=32'h9655aa66 -Pcorrelator_tb.OTHER=32'h3ceb3ffd -Pcorrelator_tb.SHIPPED_TOLERANCE=2 -Pcorrelator_tb.RELAXED_LOW=6 -Pcorrelator_tb.RELAXED_HIGH=7"
+    settings="-Pcorrelator_tb.CHIPS=32 -Pcorrelator_tb.LOW_RATE_SWEEP=0 -Pcorrelator_tb.PATTERN=32'h9655aa66 -Pcorrelator_tb.OTHER=32'h3ceb3ffd -Pcorrelator_tb.SHIPPED_TOLERANCE=2 -Pcorrelator_tb.RELAXED_LOW=6 -Pcorrelator_tb.RELAXED_HIGH=7"
   fi
   echo "correlator: $chips chips, Icarus"
   # shellcheck disable=SC2086

@@ -12,6 +12,7 @@ module correlator_tb;
   parameter int RELAXED_HIGH = 21;
   parameter int RANDOM_CHIPS = 100000;
   parameter int SEED = 20261224;
+  parameter bit LOW_RATE_SWEEP = 1'b1;
   localparam int DISTANCE_BITS = $clog2(CHIPS + 1);
 
   // Raw wake bit delays, from the wake bench at -40 dBm and the -20 dBm crossing
@@ -19,6 +20,17 @@ module correlator_tb;
   localparam real SLOW_RISE = 234.0, SLOW_FALL = 2710.0;
   localparam real FAST_RISE = 235.0, FAST_FALL = 2240.0;
   localparam real STRONG_RISE = 166.0, STRONG_FALL = 3380.0;
+
+  // Raw wake bit delays at 10 kbps, from make packet-10k at -45 dBm
+  // Rise is the latest rise, and each fall the earliest after a single and a double mark, so
+  // that every mark is sent at its shortest.
+  localparam real SLOW_RISE_10K = 716.0, SLOW_FALL_10K = 686.3, SLOW_FALL_10K_DOUBLE = 676.2;
+  localparam real TYP_RISE_10K = 727.4, TYP_FALL_10K = 671.2, TYP_FALL_10K_DOUBLE = 654.3;
+  localparam real FAST_RISE_10K = 808.0, FAST_FALL_10K = 579.4, FAST_FALL_10K_DOUBLE = 553.0;
+
+  // Every raw edge lags its chip edge by this latency and the delay, so that a raw bit that
+  // falls before its mark ends can be sent.
+  localparam real LATENCY = 1000.0;
 
   logic                     clk = 1'b0;
   logic                     rst_n;
@@ -37,6 +49,10 @@ module correlator_tb;
   real chip_time = 5000.0;
   real rise_delay = TYP_RISE;
   real fall_delay = TYP_FALL;
+  real fall_delay_double = TYP_FALL;
+  int mark_chips = 0;
+  int chip_errors = 0;
+  logic [CHIPS-1:0] decided = '0;
   logic on_air = 1'b0;
   int seed = SEED;
   int failures = 0;
@@ -82,18 +98,16 @@ module correlator_tb;
   endtask
 
   // Put one chip on air
-  // The raw bit rises shortly after a mark starts and falls well after it ends.
+  // The raw bit rises shortly after a mark starts, and falls after a mark ends by a delay that
+  // depends on the mark's length.
   task automatic send_chip(input logic value);
-    if (value && !on_air) begin
-      #(rise_delay) wake = 1'b1;
-      #(chip_time - rise_delay);
-    end else if (!value && on_air) begin
-      #(fall_delay) wake = 1'b0;
-      #(chip_time - fall_delay);
-    end else begin
-      #(chip_time);
-    end
+    if (value && !on_air)
+      wake <= #(LATENCY + rise_delay) 1'b1;
+    else if (!value && on_air)
+      wake <= #(LATENCY + (mark_chips > 1 ? fall_delay_double : fall_delay)) 1'b0;
+    mark_chips = value ? mark_chips + 1 : 0;
     on_air = value;
+    #(chip_time);
   endtask
 
   task automatic send_rest(input int count);
@@ -137,6 +151,7 @@ module correlator_tb;
                              input string what);
     real finish;
     int waited;
+    chip_errors = CHIPS;
     send_head(flip);
     check(wake_irq === 1'b0, {what, ": no wake before the last chip"});
     send_chip(sent[0] ^ flip[0]);
@@ -148,8 +163,9 @@ module correlator_tb;
     end
     if (expect_wake) begin
       check(wake_irq === 1'b1, {what, ": wake_irq on time"});
-      if (wake_irq === 1'b1 && $realtime - finish > latency_worst)
-        latency_worst = $realtime - finish;
+      if (flip == '0) check(chip_errors == 0, {what, ": no chip error"});
+      if (wake_irq === 1'b1 && $realtime - finish - LATENCY > latency_worst)
+        latency_worst = $realtime - finish - LATENCY;
     end else begin
       check(wake_irq === 1'b0, {what, ": no wake"});
     end
@@ -161,6 +177,20 @@ module correlator_tb;
   task automatic set_delays(input real rise, input real fall);
     rise_delay = rise;
     fall_delay = fall;
+    fall_delay_double = fall;
+  endtask
+
+  // Count the chip errors of the best window that dut decides
+  always @(posedge clk)
+    if (dut.chip_valid === 1'b1) begin
+      decided = {decided[CHIPS-2:0], dut.chip};
+      if ($countones(decided ^ sent) < chip_errors) chip_errors = $countones(decided ^ sent);
+    end
+
+  // Start a packet a fraction of a sample period after a sample
+  task automatic start_at(input int step, input int steps);
+    do @(posedge clk); while (dut.u_chip_tracker.tick !== 1'b1);
+    #(clock_period * (rate + 1) * step / steps);
   endtask
 
   // Count wake_irq rises on the random stream, clearing after each
@@ -319,6 +349,49 @@ module correlator_tb;
     send_packet(random_flips(SHIPPED_TOLERANCE + 2), 1'b1, "tolerance raised by two");
     tolerance = DISTANCE_BITS'(SHIPPED_TOLERANCE);
     send_packet(random_flips(SHIPPED_TOLERANCE + 2), 1'b0, "tolerance set back");
+
+    // 10 kbps at 64 phases of a sample, rate 9 at 800 kHz and rate 0 at 80 kHz
+    // The raw bit carries the transistors' delays at each corner, and the host clock is nominal
+    // and 2% off either way. The sweep runs at 64 chips only, because the chip tracker does not
+    // depend on the window's length.
+    if (LOW_RATE_SWEEP) begin
+      $display("tb: 10 kbps at 64 phases of a sample, three corners' delays, two clock settings, clock nominal and 2%% off");
+      chip_time = 50000.0;
+      for (int corner = 0; corner < 3; corner++) begin
+        case (corner)
+          0: begin
+            rise_delay = TYP_RISE_10K;
+            fall_delay = TYP_FALL_10K;
+            fall_delay_double = TYP_FALL_10K_DOUBLE;
+          end
+          1: begin
+            rise_delay = SLOW_RISE_10K;
+            fall_delay = SLOW_FALL_10K;
+            fall_delay_double = SLOW_FALL_10K_DOUBLE;
+          end
+          default: begin
+            rise_delay = FAST_RISE_10K;
+            fall_delay = FAST_FALL_10K;
+            fall_delay_double = FAST_FALL_10K_DOUBLE;
+          end
+        endcase
+        for (int setting = 0; setting < 2; setting++)
+          for (int sign = -1; sign <= 1; sign++) begin
+            rate = setting == 0 ? 4'd9 : 4'd0;
+            clock_period = (setting == 0 ? 1250.0 : 12500.0) * (1.0 + 0.02 * sign);
+            send_rest(2);
+            for (int step = 0; step < 64; step++) begin
+              start_at(step, 64);
+              send_packet('0, 1'b1, $sformatf("10 kbps, corner %0d, rate %0d, period %+0d%%, phase %0d/64",
+                                               corner, rate, 2 * sign, step));
+            end
+          end
+      end
+      rate = 4'd0;
+      clock_period = 1250.0;
+      chip_time = 5000.0;
+      send_rest(3);
+    end
 
     // Random chips: false matches at relaxed tolerances against the arithmetic
     // The copies test once a chip, so the expected count is tests times the chance that
