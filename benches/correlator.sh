@@ -25,7 +25,7 @@ for chips in 64 32; do
     echo "correlator: the $chips-chip run ended without its figures, see $out/correlator_$chips.log" >&2
     exit 1
   fi
-  sed -n "s/^\(checks\|latency_us\|false_matches_low\|false_matches_high\|failures\) = /\1_$chips = /p" "$out/correlator_$chips.log"
+  sed -n "s/^\(checks\|latency_chips\|false_matches_low\|false_matches_high\|failures\) = /\1_$chips = /p" "$out/correlator_$chips.log"
   total=$((total + failures))
 done
 

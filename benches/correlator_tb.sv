@@ -28,9 +28,9 @@ module correlator_tb;
   localparam real TYP_RISE_10K = 727.4, TYP_FALL_10K = 671.2, TYP_FALL_10K_DOUBLE = 654.3;
   localparam real FAST_RISE_10K = 808.0, FAST_FALL_10K = 579.4, FAST_FALL_10K_DOUBLE = 553.0;
 
-  // Every raw edge lags its chip edge by this latency and the delay, so that a raw bit that
+  // Every raw edge lags its chip edge by EDGE_LAG as well as its delay, so that a raw bit that
   // falls before its mark ends can be sent.
-  localparam real LATENCY = 1000.0;
+  localparam real EDGE_LAG = 1000.0;
 
   logic                     clk = 1'b0;
   logic                     rst_n;
@@ -102,9 +102,9 @@ module correlator_tb;
   // depends on the mark's length.
   task automatic send_chip(input logic value);
     if (value && !on_air)
-      wake <= #(LATENCY + rise_delay) 1'b1;
+      wake <= #(EDGE_LAG + rise_delay) 1'b1;
     else if (!value && on_air)
-      wake <= #(LATENCY + (mark_chips > 1 ? fall_delay_double : fall_delay)) 1'b0;
+      wake <= #(EDGE_LAG + (mark_chips > 1 ? fall_delay_double : fall_delay)) 1'b0;
     mark_chips = value ? mark_chips + 1 : 0;
     on_air = value;
     #(chip_time);
@@ -164,8 +164,8 @@ module correlator_tb;
     if (expect_wake) begin
       check(wake_irq === 1'b1, {what, ": wake_irq on time"});
       if (flip == '0) check(chip_errors == 0, {what, ": no chip error"});
-      if (wake_irq === 1'b1 && $realtime - finish - LATENCY > latency_worst)
-        latency_worst = $realtime - finish - LATENCY;
+      if (wake_irq === 1'b1 && ($realtime - finish - EDGE_LAG) / chip_time > latency_worst)
+        latency_worst = ($realtime - finish - EDGE_LAG) / chip_time;
     end else begin
       check(wake_irq === 1'b0, {what, ": no wake"});
     end
@@ -414,7 +414,7 @@ module correlator_tb;
 
     $display("tb: %0d checks", checks);
     $display("checks = %0d", checks);
-    $display("latency_us = %0.3f", latency_worst / 1000.0);
+    $display("latency_chips = %0.3f", latency_worst);
     $display("false_matches_low = %0d", found_low);
     $display("false_matches_high = %0d", found_high);
     $display("failures = %0d", failures);

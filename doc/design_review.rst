@@ -7,7 +7,8 @@ with one saved wake waveform (V1 to V7), and the plan for the drawn core and the
 once more (P1 to P5). The drawn core, the model and the sweeps were read next (W1 to W10),
 and the plan that answers them once more (Q1 to Q5). The noise and supply-rejection step
 was then read, with a clean clone run on a slower machine of this kind (S1 to S8), and the
-plan for the RF pin and the tunable match once more (T1 to T5). Each finding below is kept
+plan for the RF pin and the tunable match once more (T1 to T5). A fault found at 10 kbps after
+the correlator landed closes the table (L1). Each finding below is kept
 with the run or test that covers it. The runs named are rows of
 ``signoff run signoff/bilowa.toml`` unless stated, and they simulate the extracted core.
 
@@ -286,12 +287,13 @@ with the run or test that covers it. The runs named are rows of
      - One fixed sampling phase over 32 to 64 chips needs a host clock within 0.4 to 0.8%.
      - serious
      - The chip tracker restarts the chip at every rising edge of the raw bit, at most
-       three chips apart in Manchester, and decides on the AND of the third and fourth
-       samples, which reads a space whenever the bit falls back within 3.75 us of the
-       mark's end. The datasheet states a clock within 2%.
+       three chips apart in Manchester, placed to half a sample by a second sample on the
+       falling clock edge. It decides each chip 3 to 3.5 samples after the rise, which
+       reads a space whenever the bit falls back within 3.74 us of the mark's end. The
+       datasheet states a clock within 2%.
      - correlator_failures row (benches/correlator_tb.sv: clock 2% slow and fast at eight
        phases with the delays of typ, slow, fast and the -20 dBm crossing, with and
-       without six chip errors); make cosim (doc/sweeps.md)
+       without six chip errors, and 10 kbps at 64 phases); make cosim (doc/sweeps.md)
    * - Q3
      - The chain limits on its own noise at rest, so a linear noise check cannot validate
        the idle statistics.
@@ -386,3 +388,9 @@ with the run or test that covers it. The runs named are rows of
      - moderate
      - Later step.
      - later step
+   * - L1
+     - At 10 kbps the tracker's fourth sample fell after short marks, failing 392 checks.
+     - serious
+     - A falling-edge sample places the rise to half a sample, and each chip is decided
+       3 to 3.5 samples after it.
+     - correlator_failures row; make packet-10k

@@ -4,6 +4,7 @@ module chip_tracker (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       wake,        // synchronised raw wake bit
+  input  logic       wake_half,   // the same, sampled half a clock later
   input  logic [3:0] rate,        // samples every rate + 1 clocks
   output logic       chip_valid,  // one clock a chip
   output logic       chip
@@ -12,11 +13,14 @@ module chip_tracker (
   logic [3:0] count;
   logic       count_clk;
   logic       tick;
+  logic       middle;
+  logic       first;
+  logic       second;
   logic       last;
   logic       rise;
+  logic       late;
   logic [1:0] phase;
   logic [1:0] phase_now;
-  logic       sample;
 
   // Sample strobe
   // The compare is >= so that a smaller rate written mid-count wraps at once. At rate 0 every
@@ -30,27 +34,39 @@ module chip_tracker (
     else if (tick) count <= '0;
     else           count <= count + 4'd1;
 
-  // Restart the chip at every rising edge
-  // A mark starts with the raw bit's fast rising edge, while its falling edge trails the
-  // mark's end by half a chip or more, so only rising edges set the timing.
-  assign rise      = wake & ~last;
+  // Take a half sample between samples
+  // At rate 0 it is the falling-edge sample. At slower rates it is the synchronised bit taken
+  // halfway through the count, and it comes before the sample that it is paired with.
+  always_ff @(posedge count_clk or negedge rst_n)
+    if (!rst_n)                              middle <= 1'b0;
+    else if (count == ((rate - 4'd1) >> 1))  middle <= wake;
+
+  assign first  = (rate == 4'd0) ? wake : middle;
+  assign second = (rate == 4'd0) ? wake_half : wake;
+
+  // Restart the chip at every rising edge, to half a sample
+  // A mark starts with the raw bit's fast rising edge, while its falling edge trails the mark's
+  // end by anything from a little less than nothing to most of a chip, so only rising edges set
+  // the timing.
+  assign rise      = ~last & (first | second);
   assign phase_now = rise ? 2'd0 : phase;
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      last   <= 1'b0;
-      phase  <= 2'd0;
-      sample <= 1'b0;
+      last  <= 1'b0;
+      late  <= 1'b0;
+      phase <= 2'd0;
     end else if (tick) begin
-      last  <= wake;
+      last  <= second;
       phase <= phase_now + 2'd1;
-      if (phase_now == 2'd2) sample <= wake;
+      if (rise) late <= ~first;
     end
 
-  // Decide a chip on its last two samples
-  // A space leaves the raw bit low for at least one of them, while a mark holds it high
-  // for both. An edge one sample early still closes the chip before it restarts.
+  // Decide each chip three samples after the rising edge's half sample
+  // The instant lies 3 to 3.5 samples into the chip, where a mark's raw bit of a little less than
+  // a chip is still high, and a space's raw bit has fallen within 3.5 samples of the end of the
+  // mark before it. A rising edge on the same tick belongs to the next chip.
   assign chip_valid = tick & (phase == 2'd3);
-  assign chip       = sample & wake;
+  assign chip       = (late ? second : first) & ~rise;
 
 endmodule

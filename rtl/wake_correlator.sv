@@ -16,10 +16,10 @@ module wake_correlator #(
 
   logic rst_sync_n;
   logic wake_synced;
+  logic wake_half;
   logic chip_valid;
   logic chip;
   logic chip_clk;
-  logic shifted;
   logic match;
 
   reset_sync u_reset_sync (
@@ -32,13 +32,15 @@ module wake_correlator #(
     .clk       (clk),
     .rst_n     (rst_sync_n),
     .wake      (wake),
-    .wake_sync (wake_synced)
+    .wake_sync (wake_synced),
+    .wake_half (wake_half)
   );
 
   chip_tracker u_chip_tracker (
     .clk        (clk),
     .rst_n      (rst_sync_n),
     .wake       (wake_synced),
+    .wake_half  (wake_half),
     .rate       (rate),
     .chip_valid (chip_valid),
     .chip       (chip)
@@ -60,15 +62,12 @@ module wake_correlator #(
     .match     (match)
   );
 
-  // Raise the interrupt on the clock after a matching chip, and hold it until cleared
+  // Raise the interrupt on the chip after a match, and hold it until cleared
+  // match changes only on the chip clock, so it is read as the next chip is taken in, which
+  // saves a register on the host clock at the cost of one chip of latency.
   always_ff @(posedge clk or negedge rst_sync_n)
-    if (!rst_sync_n) begin
-      shifted  <= 1'b0;
-      wake_irq <= 1'b0;
-    end else begin
-      shifted <= chip_valid;
-      if (shifted && match) wake_irq <= 1'b1;
-      else if (wake_clear)  wake_irq <= 1'b0;
-    end
+    if (!rst_sync_n)                wake_irq <= 1'b0;
+    else if (chip_valid && match)   wake_irq <= 1'b1;
+    else if (wake_clear)            wake_irq <= 1'b0;
 
 endmodule

@@ -105,11 +105,11 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 | ibias | input | 100 nA from the host into the bias tree |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
-| clk | input | correlator clock from the host's always-on domain, four samples a chip (800 kHz for 100 kbps), within 2% |
+| clk | input | correlator clock from the host's always-on domain, four samples a chip (800 kHz for 100 kbps), within 2%, 50% duty cycle |
 | rst_n | input | correlator reset, asserted low asynchronously, released synchronously |
 | pattern[63:0], tolerance[6:0], rate[3:0] | input | static correlator settings: the chip pattern, the chip errors allowed, and a sample every rate + 1 clocks |
 | wake_clear | input | clears wake_irq, synchronous to clk |
-| wake_irq | output | asserted when the last 64 chips lie within tolerance of pattern, held until cleared |
+| wake_irq | output | asserted one chip after the last 64 chips lie within tolerance of pattern, held until cleared |
 
 ## Blocks
 

@@ -193,7 +193,7 @@ After the mark, sl does not stop at its rest level. It climbs past vth and ends 
 
 ## Wake-pattern correlator
 
-The correlator (rtl/wake_correlator.sv) turns the raw wake bit into a wake interrupt. A two-flop synchroniser brings the bit onto your clock. The chip tracker samples it four times a chip, restarts the chip at every rising edge and decides each chip on the AND of its third and fourth samples. Rising edges set the timing because the slicer gives them within 0.25 us of a mark's start, while the bit falls 2.2 to 3.4 us after a mark ends, so a space reads low only late in its chip. Each decided chip goes into a 64-chip window, kept as two 32-chip banks that take the chips in turn, each on its own gated clock. wake_irq is asserted on the clock after a chip that leaves the window within `tolerance` chips of `pattern`. A running count of the window's transitions rules a match out when it differs from the pattern's by more than twice the tolerance, because one chip error moves it by two at most. The distance count then stands still, which is what keeps the block within its power at rest. No preamble is needed, because the first mark of a packet restarts the chip timing.
+The correlator (rtl/wake_correlator.sv) turns the raw wake bit into a wake interrupt. A two-flop synchroniser brings the bit onto your clock, and a second one takes it on the falling clock edge. The chip tracker samples the bit four times a chip, with a half sample between each two samples, so it places every rising edge within half a sample and restarts the chip there. It decides each chip on the half sample three samples after the one that saw the rise, 3 to 3.5 samples into the chip. Rising edges set the timing because the slicer gives them within 0.25 us of a mark's start at 100 kbps and within 0.81 us at 10 kbps, while the bit falls up to 3.4 us after a mark ends at -20 dBm, so a space reads low only late in its chip. With the clock within 2%, a mark is read as a mark while the raw bit stays high for 3.57 samples after its rise (4.46 us at 100 kbps), the second chip of a double mark for 7.65 samples, and a space after a single mark is read as a space when the bit falls within 6.86 samples of the rise (3.74 us after the mark's end at 100 kbps). Each decided chip goes into a 64-chip window, kept as two 32-chip banks that take the chips in turn, each on its own gated clock. When a chip leaves the window within `tolerance` chips of `pattern`, wake_irq is asserted as the next chip is taken in, one chip later. A running count of the window's transitions rules a match out when it differs from the pattern's by more than twice the tolerance, because one chip error moves it by two at most. The distance count then stands still, which is what keeps the block within its power at rest. The first mark of a packet restarts the chip timing, so the tracker needs no preamble to find the chips.
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
@@ -204,9 +204,9 @@ The correlator (rtl/wake_correlator.sv) turns the raw wake bit into a wake inter
 | tolerance | input | 7 | chip errors allowed in a match |
 | rate | input | 4 | the bit is sampled every rate + 1 clocks |
 | wake_clear | input | 1 | clears wake_irq on a clock edge, synchronous to clk |
-| wake_irq | output | 1 | asserted on a match and held until wake_clear or reset |
+| wake_irq | output | 1 | asserted one chip after a match and held until wake_clear or reset |
 
-The clock must run at four times the chip rate times rate + 1, within 2% (800 kHz at rate 0 for 100 kbps, 80 kHz at rate 0 or 800 kHz at rate 9 for 10 kbps). pattern, tolerance and rate are static settings from the host in the clk domain. A new tolerance is used from the next chip, and a new rate from the next sample, even in the middle of a count. A new pattern is used from the next chip as well. Its transition count is read on the next chip of bank a that the transition test holds, so for at most two chips after a change the old count can hold back a match. The testbench sends a packet of a new pattern at once after a change, and it raises wake_irq. After a reset the correlator must decide 64 chips before wake_irq can be asserted. A match on the same clock edge as wake_clear keeps wake_irq asserted, so no wake is lost to a clear. The length of the history is a parameter (CHIPS, 32 or 64), and the figures here are for the shipped 64.
+The clock must run at four times the chip rate times rate + 1, within 2% (800 kHz at rate 0 for 100 kbps, 80 kHz at rate 0 or 800 kHz at rate 9 for 10 kbps). At rate 0 the falling edge takes the half samples, so the figures above assume a duty cycle of 50%, and a duty cycle of d moves the decision by d - 50% of a sample. At rate 1 or more the half sample is taken halfway through the count. pattern, tolerance and rate are static settings from the host in the clk domain. A new tolerance is used from the next chip, and a new rate from the next sample, even in the middle of a count. A new pattern is used from the next chip as well. Its transition count is read on the next chip of bank a that the transition test holds, so for at most two chips after a change the old count can hold back a match. The testbench sends a packet of a new pattern at once after a change, and it raises wake_irq. After a reset the correlator must decide 64 chips before wake_irq can be asserted. A match on the same clock edge as wake_clear keeps wake_irq asserted, so no wake is lost to a clear. The length of the history is a parameter (CHIPS, 32 or 64), and the figures here are for the shipped 64.
 
 The shipped pattern is 64'h999a_6a9a_5965_6a56, the 32-bit word 0xab7b2471 in Manchester chips (1 as mark then space). Shifted against itself with rest or a second copy on either side, it differs in at least 28 chips, so a partly received packet never matches at any tolerance up to 27. The shipped tolerance is 6. For equiprobable and independent chips, a window lies within t chips of the pattern with probability P(t) = sum over k from 0 to t of C(64, k) / 2^64, and the correlator tests once a chip:
 

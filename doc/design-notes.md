@@ -206,9 +206,21 @@ The model bench (`python3 -m bilowa_model.bench`, listed as the bench `model`) f
 
 The first chip tracker followed both edges of the raw bit with a fractional phase loop and decided each chip at the centre between them. A Python model of the sampling (a scratch script, not in the project) sent 600 to 800 random chips through it at 40 sample phases, with the host clock off by -3 to +3% and the raw bit's delays at each corner. It locked with its decisions on the chip boundaries in some runs and made hundreds of chip errors at +-2%. The falling edge trails a mark's end by 2.2 to 3.4 us (wake bench at -40 dBm, and the -20 dBm crossing), nearly half a chip more than the rising edge, so a loop that averages the two has a second stable lock half a chip away. A second-order loop on rising edges with a learned falling-edge offset did no better at +-2%.
 
-The tracker now restarts the chip at every rising edge, which the slicer gives within 0.25 us of a mark's start, and decides a chip on the AND of its third and fourth samples. A mark holds the raw bit high through both samples. A space leaves it low for at least one of them whenever the raw bit falls back within 3.75 us of the mark's end, because the two samples lie 2.5 to 5 us after the rising edge and 1.25 us apart. In the same model this made no chip error at any phase, clock error or corner, nor with the -20 dBm delays. The testbench (benches/correlator_tb.sv) repeats the check on the RTL.
+The tracker that landed restarted the chip at every rising edge, which the slicer gives within 0.25 us of a mark's start, and decided a chip on the AND of its third and fourth samples. It failed at 10 kbps, as the next note describes.
 
 Icarus 13 returned 1 for `$isunknown` of a concatenation that mixes wires and a variable, all at 0, so the testbench's unknown-output check uses an XOR reduction compared with x.
+
+## Chip timing at 10 kbps
+
+With the raw bit of a transistor run at 10 kbps, the testbench failed 392 checks. `make packet-10k` sends the shipped pattern at 50 us a chip through the extracted receiver from its operating point, with det driven by a current step equal to the detector step of a -45 dBm tone at each corner (1.64, 1.86 and 1.39 mV at typ, slow and fast) and wake loaded by 12 fF. A single mark's raw bit is high from 56 ns less to 1.0 us more than its chip at typ, and from 229 ns less to 0.86 us more at fast. The tracker's fourth sample comes up to four sample periods after the sample that saw the rise, which is a whole chip at the nominal clock and 2% more with the clock 2% slow. At fast on the nominal clock 2 of 64 phases lost the packet, and with the clock 2% slow every phase read marks as spaces, at rate 9 on 800 kHz and at rate 0 on 80 kHz alike.
+
+No single sample position serves both ends. At 100 kbps a mark's raw bit can stay high 3.7 us into the next chip, which must still read as a space, so the chip after a single mark must be decided later than 6.8 samples after the rise. A double mark's raw bit can end 7.8 samples after the rise (9.7 us after rest at 100 kbps, and a little under two chips at 10 kbps), so its second chip must be decided before that. With samples a whole period apart and the rise anywhere between two of them, no fixed sample lands in that window at every phase.
+
+Attempt 1, a scratch copy that was not kept, decided a chip that begins on a rise on its third sample, and every later chip of a mark on its third sample or on its third and fourth, by a bit learned from where each mark's raw bit falls. It passed the 10 kbps cases, but failed one check at the -20 dBm delays with the clock 2% fast. The first single mark of that packet fell on its eighth sample, which a long single mark and a short double mark both give, so the bit left by the packet before it decided, and it was the short setting. At rest the noise sets that bit, so a strong packet's first mark would depend on it.
+
+Attempt 2 is kept. The synchroniser also samples the raw bit on the falling clock edge, and the tracker takes two half samples a tick, so a rising edge is placed within half a sample. Each chip is decided on the half sample that lies three samples after the one that saw the rise. That instant is 3 to 3.5 samples after the rise, where the old one was 3 to 4, and 7 to 7.5 samples for the chip after it. With the clock within 2% a single mark must keep the raw bit high for 3.57 samples (4.46 us at 100 kbps), a double mark for 7.65 samples (9.56 us), and a space after a single mark must see it fall within 6.86 samples of the rise (8.58 us, so 3.74 us after the mark's end with a 0.17 us rise). The testbench passes every check with the transistors' 10 kbps delays, the 100 kbps sets and the clock 2% off. A scratch sampling model of the shipped pattern agreed, and it also read single marks of 4.7 us, the narrowest seen after rest, at every phase. At rate 1 or more the half sample is the synchronised bit taken halfway through the prescaler's count, on the count's gated clock.
+
+The first flow run of attempt 2 gave 1.550 uW against the 1.5 uW row. The falling-edge sample, its second stage and the half-sample flag replace the third-sample register, so the host clock has two more registers at 24 to 28 nW each. It also has a sixteenth clock sink, at which clock-tree synthesis grew the 800 kHz tree from two leaf buffers to four (0.203 against 0.143 uW). The register that delayed chip_valid by one clock for the interrupt was removed. wake_irq now reads the match as the next chip is taken in, one chip later. The flow then gave 1.480 uW, with 15 clock sinks and still four leaf buffers. A fourteenth sink would bring the tree back to two leaves, but no further register could be taken off the host clock.
 
 ## Correlator power
 

@@ -60,25 +60,25 @@ The target first runs the model bench once at typ and at slow without mismatch (
 
 Every run uses noise seed 0, generated and referred to det as in the sweeps above. A wake packet is the 64 chips of the pattern at 100 kbps, sent once after 300 us of settling at rest and followed by 20 spaces. The rest run is 20 ms without carrier after the same settling. Note that the d_cosim output delay is 0.5 us, longer than the longest time step. With the 1 ns default, Icarus ran ahead of ngspice after a rejected step and the shim reported a time reversal. The driver takes the delay off every time it reports.
 
-The runs were made on 2026-12-24 with `make cosim` on commit 755f705. The driver was run once more after its input files came to be written by the sweeps' own code, on the model runs of that target, and gave the same figures. It was run again on commit 9fba35a (`python3 -m bilowa_model.cosim`, one ngspice thread a run), whose correlator keeps its window in two banks behind a transition test, on the same model runs, and every figure below came out the same. The figures come from the model, with parameters from the nominal model bench runs of that commit, not from the make model-samples run of the tables above.
+The runs below were made on 2026-12-25 with `python3 -m bilowa_model.cosim` (one ngspice thread a run) on the working tree of the commit that places the rising edge to half a sample, on the nominal model runs that `make cosim` makes, from the circuit of commit 9fba35a. The figures come from the model, not from the make model-samples run of the tables above. wake_irq now rises one chip later than in the earlier runs of commits 755f705 and 9fba35a, because it reads the match as the next chip is taken in.
 
 | Corner | Run | wake_irq | Least distance to the pattern |
 |---|---|---|---|
-| typ | packet at -45 dBm | rose 5.6 us after the packet's end | 1 |
-| typ | packet at -40 dBm | rose 5.6 us after the packet's end | 1 |
-| typ | 20 ms at rest | stayed low | 21 |
-| slow | packet at -45 dBm | rose 5.6 us after the packet's end | 1 |
-| slow | packet at -40 dBm | rose 5.6 us after the packet's end | 1 |
-| slow | 20 ms at rest | stayed low | 21 |
+| typ | packet at -45 dBm | rose 8.1 us after the packet's end | 2 |
+| typ | packet at -40 dBm | rose 9.4 us after the packet's end | 1 |
+| typ | 20 ms at rest | stayed low | 20 |
+| slow | packet at -45 dBm | rose 8.1 us after the packet's end | 2 |
+| slow | packet at -40 dBm | rose 8.1 us after the packet's end | 1 |
+| slow | 20 ms at rest | stayed low | 20 |
 
-In every packet run one chip near the start of the packet is read wrongly, a space that follows the first mark (the second chip at -40 dBm and the third at -45 dBm). At rest the raw bit toggles on noise, so the chip timing at the packet's start can be set by a noise edge rather than by the first mark. In the typ run at -40 dBm a noise edge 1.6 us before the packet set the timing, and the raw bit then stayed high through both samples of the next chip. The tolerance of 6 absorbs this, but every packet spends one chip of it.
+At rest the raw bit toggles on noise, so the chip timing at the packet's start can be set by a noise edge rather than by the first mark. In the typ run at -45 dBm a noise edge 1.6 us before the packet set the timing, and the raw bit stayed high until 11.8 us into the packet, through the space after the first mark, which is read as a mark. The next mark's raw bit rose 0.9 us before the mark and fell 3.2 us after its second chip, 14.1 us after the rise. That is later than the 13.75 us within which the chip after a double mark always reads as a space at the nominal clock, and at the clock phase of this run the space was read as a mark. The earlier tracker, which decided 3 to 4 samples after the rise, had a least distance of 1 in the same run. The tolerance of 6 absorbs these, but the packet spends two chips of it.
 
 | Corner | Chips decided at rest | Raw-bit crossings of vdd/2 | Toggles per second, hysteresis at 0.3 and 0.7 of vdd |
 |---|---|---|---|
-| typ | 3,778 | 5,357 (267,850 per second) | 204,750 |
-| slow | 3,780 | 4,787 (239,350 per second) | 184,350 |
+| typ | 3,742 | 5,357 (267,850 per second) | 204,750 |
+| slow | 3,768 | 4,787 (239,350 per second) | 184,350 |
 
-At rest the correlator decides about 189,000 chips a second, fewer than 200,000, because every rising edge of the raw bit restarts a chip. The adc_bridge counts every crossing of vdd/2, including the small ones that the hysteresis count ignores. Only one seed was run, and the Verilator path was not run.
+At rest the correlator decides about 188,000 chips a second, fewer than 200,000, because every rising edge of the raw bit restarts a chip. The adc_bridge counts every crossing of vdd/2, including the small ones that the hysteresis count ignores. Only one seed was run, and the Verilator path was not run.
 
 ## Missed wakes through the correlator
 
