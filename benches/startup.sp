@@ -6,8 +6,10 @@ Bilowa power-up settling
 Xdut rfin wake ibias vdd vss bilowa
 Rs rfin vss 50
 
-* supply ramps in 100 us, host bias follows it
-* The DC value serves the operating point alone, and the transient starts from the ramp.
+* supply ramps in 100 us, host current from the start
+* The DC value serves the operating point alone. The transient starts from an operating point
+* with the supply at 0 V, in which the host current already flows and the bias gate-line filter
+* is already charged.
 Vdd vdd vss dc {vdd} pwl(0 0 100u {vdd})
 Vss vss 0 0
 Ib vdd ibias 100n

@@ -7,8 +7,8 @@ with one saved wake waveform (V1 to V7), and the plan for the drawn core and the
 once more (P1 to P5). The drawn core, the model and the sweeps were read next (W1 to W10),
 and the plan that answers them once more (Q1 to Q5). The noise and supply-rejection step
 was then read, with a clean clone run on a slower machine of this kind (S1 to S8), and the
-plan for the RF pin and the tunable match once more (T1 to T5). A fault found at 10 kbps after
-the correlator landed closes the table (L1). Each finding below is kept
+plan for the RF pin and the tunable match once more (T1 to T5). Two faults found after the
+correlator landed close the table (L1 and L2). Each finding below is kept
 with the run or test that covers it. The runs named are rows of
 ``signoff run signoff/bilowa.toml`` unless stated, and they simulate the extracted core.
 
@@ -394,3 +394,8 @@ with the run or test that covers it. The runs named are rows of
      - A falling-edge sample places the rise to half a sample, and each chip is decided
        3 to 3.5 samples after it.
      - correlator_failures row; make packet-10k
+   * - L2
+     - The datasheet left out the 100 Mohm beside the 100 nA host current, and the largest input.
+     - minor
+     - Both are stated under the operating conditions.
+     - doc/datasheet.md

@@ -100,9 +100,9 @@ The project needs these tools on the machine: `signoff` (the sign-off command), 
 
 | Port | Direction | Description |
 |---|---|---|
-| rfin | input | 50 ohm antenna port, through the bond pad |
+| rfin | input | 50 ohm antenna port, through the bond pad, up to -20 dBm |
 | wake | output | wake bit, high while a mark is received |
-| ibias | input | 100 nA from the host into the bias tree |
+| ibias | input | 100 nA from the host into the bias tree, with 100 Mohm from vdd in parallel in every bench (doc/datasheet.md, Operating conditions) |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
 | clk | input | correlator clock from the host's always-on domain, four samples a chip (800 kHz for 100 kbps), within 2%, 50% duty cycle |

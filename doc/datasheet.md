@@ -51,6 +51,9 @@ The correlator's ports are listed in its own section below. The benches load wak
 | Carrier frequency | | 2.4 | | GHz |
 | Data rate, Manchester | 10 | | 100 | kbps |
 | Source impedance at rfin | | 50 | | ohm |
+| Input power at rfin | | | -20 | dBm |
+
+Every figure in this datasheet is taken with ibias fed from 100 nA in parallel with 100 Mohm from vdd, as in every bench, so the bias tree also takes that resistor's current. The largest input is the strongest carrier that the project has run and seen working, -20 dBm (doc/crossings.md). A stronger carrier was seen failing at the slow corner, where the raw bit stays high past the end of a 100 kbps space.
 
 The rows are judged at three corners, in which the passives follow the MOS corner. A row that names fewer corners, a temperature list or mismatch samples says so in the table below.
 
@@ -96,6 +99,8 @@ Figures from the clean-clone CI run of commit c79b623 on 2026-12-24, pinned to t
 <!-- end of rows -->
 
 The sensitivity is an estimate from .noise, because ngspice devices make no noise in a transient. It is 6.2 times the rms noise at sl from 100 Hz to 1 MHz, referred back to det by the 10 kHz chain gain and divided by the detector responsivity from a short tone.
+
+The start-up figures are for a host current that flows before the supply ramps. The startup bench starts its transient from an operating point with the supply at 0 V, in which the host current already flows and the bias tree's gate-line filter is already charged. A host current that ramps up with the supply settles later.
 
 ## Power by block
 
