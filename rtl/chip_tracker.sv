@@ -45,9 +45,9 @@ module chip_tracker (
   assign second = (rate == 4'd0) ? wake_half : wake;
 
   // Restart the chip at every rising edge, to half a sample
-  // A mark starts with the raw bit's fast rising edge, while its falling edge trails the mark's
-  // end by anything from a little less than nothing to most of a chip, so only rising edges set
-  // the timing.
+  // A mark starts with the raw bit's fast rising edge, while its falling edge comes anywhere from
+  // a little before the mark's end to most of a chip after it, so only rising edges set the
+  // timing.
   assign rise      = ~last & (first | second);
   assign phase_now = rise ? 2'd0 : phase;
 
@@ -64,8 +64,9 @@ module chip_tracker (
 
   // Decide each chip three samples after the rising edge's half sample
   // The instant lies 3 to 3.5 samples into the chip, where a mark's raw bit of a little less than
-  // a chip is still high, and a space's raw bit has fallen within 3.5 samples of the end of the
-  // mark before it. A rising edge on the same tick belongs to the next chip.
+  // a chip is still high, and where a space reads low once the raw bit falls within three
+  // samples of the end of the mark before it. A rising edge on the same tick belongs to the
+  // next chip.
   assign chip_valid = tick & (phase == 2'd3);
   assign chip       = (late ? second : first) & ~rise;
 
