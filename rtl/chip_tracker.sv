@@ -47,8 +47,9 @@ module chip_tracker (
   // Restart the chip at every rising edge, to half a sample
   // A mark starts with the raw bit's fast rising edge, while its falling edge comes anywhere from
   // a little before the mark's end to most of a chip after it, so only rising edges set the
-  // timing.
-  assign rise      = ~last & (first | second);
+  // timing. A rise counts only when the later half sample is high, so that a noise pulse seen
+  // by one half sample alone restarts no more often than with one sample a period.
+  assign rise      = ~last & second;
   assign phase_now = rise ? 2'd0 : phase;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -66,8 +67,9 @@ module chip_tracker (
   // The instant lies 3 to 3.5 samples into the chip, where a mark's raw bit of a little less than
   // a chip is still high, and where a space reads low once the raw bit falls within three
   // samples of the end of the mark before it. A rising edge on the same tick belongs to the
-  // next chip.
-  assign chip_valid = tick & (phase == 2'd3);
+  // next chip. A rise more than two samples into a chip closes that chip as a space before it
+  // restarts, because near the sensitivity a mark's rise wanders by more than a sample.
+  assign chip_valid = tick & (phase == 2'd3 || (phase == 2'd2 && rise && !first));
   assign chip       = (late ? second : first) & ~rise;
 
 endmodule
