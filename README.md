@@ -17,7 +17,7 @@ Each row is judged by `signoff` at the three corners: typ (tt, 1.2 V, 27 C), slo
 
 <!-- results: written by doc/results_table.py -->
 
-Figures from the clean-clone CI run of commit 9fba35a on 2026-12-24 (`CI=true bash .ci/run` pinned to two cores, empty HOME). Each bench simulates the extracted layout of the drawn cells, and the match, the slicer and the bias tree, which are not drawn, from their schematics.
+Figures from the clean-clone CI run of commit 8fbe843 on 2026-12-25 (`CI=true bash .ci/run` pinned to two cores, empty HOME). Each bench simulates the extracted layout of the drawn cells, and the match, the slicer and the bias tree, which are not drawn, from their schematics.
 A corner's figure is its worst value over temperature and mismatch samples. The correlator's rows run once and stand in the typ column, and the flow's slack rows name the corner that they time.
 
 | Row | Limit | typ | slow | fast | Source | Status |
@@ -37,25 +37,25 @@ A corner's figure is its worst value over temperature and mismatch samples. The 
 | servo_stability (deg) | at least 45 | 89.6 | 89.67 | 89.55 | extracted leaf cells | met |
 | startup (ms) | at most 50 | 7.91 | 12.05 | 4.663 | extracted core | met |
 | model_gain (dB) | at most 1.5 | 0.166 | 0.3245 | 0.1913 | model against extracted core | met |
+| correlator_failures | at most 0 | 0 |  |  | correlator RTL in Icarus | met |
+| correlator_setup_slow (ns) | at least 0 | 8.435 |  |  | routed correlator, OpenROAD flow | met |
+| correlator_hold_slow (ns) | at least 0 | 0.223 |  |  | routed correlator, OpenROAD flow | met |
+| correlator_setup_fast (ns) | at least 0 | 9.347 |  |  | routed correlator, OpenROAD flow | met |
+| correlator_hold_fast (ns) | at least 0 | 0.064 |  |  | routed correlator, OpenROAD flow | met |
+| correlator_route_drc | at most 0 | 0 |  |  | routed correlator, OpenROAD flow | met |
 | gain_mismatch (dB) | at least 66 |  | 69.39 | 67.4 | extracted core | met |
 | band_low_mismatch (kHz) | at most 3 |  | 1.316 | 2.195 | extracted core | met |
 | model_chain_gain (dB) | at least 66 | 73.15 | 74.79 | 69.42 | model from extracted blocks | met |
 | supply_rejection (dB) | at least 30 | 38.29 | 36.67 | 39.78 | extracted core | met |
 | power_front_end (uW) | at most 10.5 | 9.858 |  |  | extracted core | met |
-| correlator_failures | at most 0 | 0 |  |  | correlator RTL in Icarus | met |
-| correlator_setup_slow (ns) | at least 0 | 8.395 |  |  | routed correlator, OpenROAD flow | met |
-| correlator_hold_slow (ns) | at least 0 | 0.212 |  |  | routed correlator, OpenROAD flow | met |
-| correlator_setup_fast (ns) | at least 0 | 9.327 |  |  | routed correlator, OpenROAD flow | met |
-| correlator_hold_fast (ns) | at least 0 | 0.058 |  |  | routed correlator, OpenROAD flow | met |
-| correlator_gating_hold_slow (ns) | at least 0 | 0.212 |  |  | routed correlator, OpenROAD flow | met |
-| correlator_gating_hold_fast (ns) | at least 0 | 0.058 |  |  | routed correlator, OpenROAD flow | met |
+| correlator_gating_hold_slow (ns) | at least 0 | 0.227 |  |  | routed correlator, OpenROAD flow | met |
+| correlator_gating_hold_fast (ns) | at least 0 | 0.064 |  |  | routed correlator, OpenROAD flow | met |
 | correlator_electrical_slow | at most 0 | 0 |  |  | routed correlator, OpenROAD flow | met |
 | correlator_electrical_fast | at most 0 | 0 |  |  | routed correlator, OpenROAD flow | met |
-| correlator_route_drc | at most 0 | 0 |  |  | routed correlator, OpenROAD flow | met |
 | correlator_klayout_drc | at most 0 | 0 |  |  | routed correlator, OpenROAD flow | met |
-| correlator_power (uW) | at most 1.5 | 1.43 |  |  | routed correlator, OpenROAD flow | met |
+| correlator_power (uW) | at most 1.5 | 1.49 |  |  | routed correlator, OpenROAD flow | met |
 | correlator_power_method | 0.8 to 1.3 | 1.132 |  |  | routed correlator, OpenROAD flow | met |
-| correlator_area (um2) | at most 42000 | 3.899e+04 |  |  | routed correlator, OpenROAD flow | met |
+| correlator_area (um2) | at most 42000 | 3.974e+04 |  |  | routed correlator, OpenROAD flow | met |
 
 <!-- end of results -->
 
@@ -63,7 +63,7 @@ The drawn cells each have a configuration of their own with one row on the cell 
 
 <!-- cells: written by doc/results_table.py -->
 
-Figures from the clean-clone CI run of commit 9fba35a on 2026-12-24 (`CI=true bash .ci/run` pinned to two cores, empty HOME), one configuration of kind analog for each cell, on its extracted layout.
+Figures from the clean-clone CI run of commit 8fbe843 on 2026-12-25 (`CI=true bash .ci/run` pinned to two cores, empty HOME), one configuration of kind analog for each cell, on its extracted layout.
 
 | Cell | Area (um2) | Wiring (fF) | Row | Limit | typ | slow | fast | Verdict |
 |---|---|---|---|---|---|---|---|---|
@@ -202,6 +202,8 @@ The model carries three sweeps that are too long for CI. Run `make model-samples
 
 `make missed-wake` counts the packets that the correlator's RTL misses on the chain model, from -56 to -44 dBm in 1 dB steps at typ and slow, 600 packets a power after 5 ms at rest. The model's raw wake bit is replayed into rtl/ under Icarus (model/replay_tb.sv, bilowa_model/missed_wake.py), and every rate carries its 95% bound. `--preamble 32` sends 16 Manchester ones ahead of each pattern. doc/sweeps.md records the runs.
 
+`make packet-10k` sends one packet of the shipped pattern at 10 kbps through the extracted receiver at typ, slow and fast (sweeps/packet_10k.sp through `signoff sim`), with det driven by a current step equal to the detector step of a -45 dBm tone at that corner, and prints the raw bit's rise and fall delays for each mark (`python3 -m bilowa_measure.edges`). The correlator's testbench takes its 10 kbps delays from this run.
+
 ## Sign-off status
 
 `signoff run signoff/bilowa.toml` judges every row on the extracted core, with the match, the slicer and the bias tree from their schematics, because they are not drawn. The configuration adds the rows gain_mismatch, band_low_mismatch, supply_rejection (at least 30 dB from 1 to 200 kHz, referred to det) and power_front_end (10.5 uW or less at typ, which leaves 1.5 uW of the power row to the wake-pattern logic) to the locked rows. The planted faults are patches that signoff applies to a copy:
@@ -214,4 +216,4 @@ The model carries three sweeps that are too long for CI. Run `make model-samples
 | tests/faults/shunt_coil_to_ground.patch | the match's shunt coil in ip/match.sp returned to vss | supply_rejection row (signoff/bilowa.toml) |
 | tests/faults/tolerance_off_by_one.patch | the correlator's tolerance compare in rtl/pattern_match.sv made strict | correlator_failures row (signoff/bilowa.toml) |
 
-The correlator's power row (correlator_power, 1.5 uW at 800 kHz) is met at 1.43 uW in the CI run of commit 9fba35a. The figure is read from a copy of the kit's typical Liberty in which each default internal_power group applies only where Liberty applies it, because OpenSTA adds it to the state-dependent groups. The correlator_power_method row checks the copy's figure for one register against the kit's transistor netlist in ngspice (doc/datasheet.md, Power and area). The open items, with their reasons, are listed in `signoff/pending`. `doc/datasheet.md` is the IP's datasheet, and `doc/sweeps.md` records the model's sweeps. See `doc/design_review.rst` for the review findings and the runs that cover them, `doc/design-notes.md` for the design failures met so far, and `doc/ci-time.md` for the time a CI run takes.
+The correlator's power row (correlator_power, 1.5 uW at 800 kHz) is met at 1.49 uW in the CI run of commit 8fbe843. The figure is read from a copy of the kit's typical Liberty in which each default internal_power group applies only where Liberty applies it, because OpenSTA adds it to the state-dependent groups. The correlator_power_method row checks the copy's figure for one register against the kit's transistor netlist in ngspice (doc/datasheet.md, Power and area). The open items, with their reasons, are listed in `signoff/pending`. `doc/datasheet.md` is the IP's datasheet, and `doc/sweeps.md` records the model's sweeps. See `doc/design_review.rst` for the review findings and the runs that cover them, `doc/design-notes.md` for the design failures met so far, and `doc/ci-time.md` for the time a CI run takes.

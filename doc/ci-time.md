@@ -163,3 +163,13 @@ Commit f39f4ac adds the missed-wake sweep (outside CI), a Makefile target and do
 
 The ngspice runs took 5,844 s of CPU. The pattern run took 1,634 s, each wake run 839 to 863 s and each sens run 218 to 227 s. These are still 3 to 6% above the run of commit 755f705, although nothing ran beside this one, so the load beside the run of 9fba35a explains only part of its extra time.
 
+
+## Clean-clone run of commit 8fbe843, with the half-sample chip tracker
+
+Commit 8fbe843 places each rising edge of the raw bit to half a sample, and its testbench sends 10 kbps packets at 64 phases. A clean clone was run with `CI=true taskset -c 0,1 bash .ci/run`, an empty HOME and the shared folder beside it, under `/usr/bin/time`. For its first 50 minutes the other six cores ran two `make missed-wake` sweeps of six ngspice runs each and then a `python3 -m bilowa_model.cosim` run, so the figures below are not those of a quiet machine.
+
+| Run | Wall time | Result |
+|---|---|---|
+| two cores (0 and 1) | 5,463 s (91 minutes), `make test` 5,437 s | exit 0, signoff/bilowa.toml SIGNOFF PASS, faults 4 of 4 caught (the tolerance fault with 169 failed checks), the four cell configurations SIGNOFF PASS |
+
+The run took 10,524 s of user time. The long runs were timed from their files' times, not read from /proc. Each sens run took 294 to 327 s of wall time against 218 to 227 s of CPU in the run of commit f39f4ac, each wake run 1,251 to 1,366 s against 839 to 863 s, and the pattern run 2,833 s against 1,634 s. The pattern run overlapped the sweeps for only its first 18 minutes, and it still took 1.7 times as long, so this machine is also slower than the one that ran commit f39f4ac (both report AMD EPYC). The correlator bench now takes about 3.5 minutes of one core where it took about 1, and its fault again as long. The run is past the 90-minute ceiling, and it stays listed under pattern_cpu in signoff/pending.

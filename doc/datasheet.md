@@ -198,7 +198,7 @@ After the mark, sl does not stop at its rest level. It climbs past vth and ends 
 
 ## Wake-pattern correlator
 
-The correlator (rtl/wake_correlator.sv) turns the raw wake bit into a wake interrupt. A two-flop synchroniser brings the bit onto your clock, and a second one takes it on the falling clock edge. The chip tracker samples the bit four times a chip, with a half sample between each two samples, so it places every rising edge within half a sample and restarts the chip there. It decides each chip on the half sample three samples after the one that saw the rise, 3 to 3.5 samples into the chip. Rising edges set the timing because the slicer gives them within 0.25 us of a mark's start at 100 kbps and within 0.81 us at 10 kbps, while the bit falls up to 3.4 us after a mark ends at -20 dBm, so a space reads low only late in its chip. With the clock within 2%, a mark is read as a mark while the raw bit stays high for 3.57 samples after its rise (4.46 us at 100 kbps), the second chip of a double mark for 7.65 samples, and a space after a single mark is read as a space when the bit falls within 6.86 samples of the rise (3.74 us after the mark's end at 100 kbps). Each decided chip goes into a 64-chip window, kept as two 32-chip banks that take the chips in turn, each on its own gated clock. When a chip leaves the window within `tolerance` chips of `pattern`, wake_irq is asserted as the next chip is taken in, one chip later. A running count of the window's transitions rules a match out when it differs from the pattern's by more than twice the tolerance, because one chip error moves it by two at most. The distance count then stands still, which is what keeps the block within its power at rest. The first mark of a packet restarts the chip timing, so the tracker needs no preamble to find the chips.
+The correlator (rtl/wake_correlator.sv) turns the raw wake bit into a wake interrupt. A two-flop synchroniser brings the bit onto your clock, and a second one takes it on the falling clock edge. The chip tracker samples the bit four times a chip, with a half sample between each two samples, so it places every rising edge within half a sample and restarts the chip there. A rise counts only when the later half sample of its tick is high, so a noise pulse seen by one half sample alone does not restart the chip. It decides each chip on the half sample three samples after the one that saw the rise, 3 to 3.5 samples into the chip. A rise that comes more than two samples into a chip closes that chip as a space before the next one starts. Rising edges set the timing because the slicer gives them within 0.25 us of a mark's start at 100 kbps and within 0.81 us at 10 kbps, while the bit falls up to 3.4 us after a mark ends at -20 dBm, so a space reads low only late in its chip. With the clock within 2%, a mark is read as a mark while the raw bit stays high for 3.57 samples after its rise (4.46 us at 100 kbps), the second chip of a double mark for 7.65 samples, and a space after a single mark is read as a space when the bit falls within 6.86 samples of the rise (3.74 us after the mark's end at 100 kbps). Each decided chip goes into a 64-chip window, kept as two 32-chip banks that take the chips in turn, each on its own gated clock. When a chip leaves the window within `tolerance` chips of `pattern`, wake_irq is asserted as the next chip is taken in, one chip later. A running count of the window's transitions rules a match out when it differs from the pattern's by more than twice the tolerance, because one chip error moves it by two at most. The distance count then stands still, which is what keeps the block within its power at rest. The first mark of a packet restarts the chip timing, so the tracker needs no preamble to find the chips.
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
@@ -223,7 +223,7 @@ The shipped pattern is 64'h999a_6a9a_5965_6a56, the 32-bit word 0xab7b2471 in Ma
 
 The raw bit at rest is neither equiprobable nor independent from chip to chip, so these rates are the arithmetic for random chips and not yet the false-wake rate of the IP. The testbench's random streams check the arithmetic itself (below).
 
-Timing was checked in the testbench (benches/correlator_tb.sv, the correlator bench of `signoff run signoff/bilowa.toml`, in Icarus on the RTL) with the raw bit's delays typed in from the wake bench at each corner and from the -20 dBm crossing. The bench sends the pattern at 16 sample phases and the three corners' delays, with 0 to 12 chip errors at tolerances 0 to 12 and one error more, with the clock 2% slow and 2% fast at eight phases and four delay sets, across resets in the middle of a pattern, across rate changes between 100, 50 and 10 kbps, and across changes of pattern and tolerance. It checks that wake_irq is never unknown once reset is asserted. In the clean-clone CI run of commit 9fba35a, pinned to two cores, every one of its 503 checks at 64 chips and 459 at 32 chips passed, and the longest time from a packet's end to wake_irq was 5.8 us. The planted fault tests/faults/tolerance_off_by_one.patch fails it.
+Timing was checked in the testbench (benches/correlator_tb.sv, the correlator bench of `signoff run signoff/bilowa.toml`, in Icarus on the RTL) with the raw bit's delays typed in from transistor runs. At 100 kbps they come from the wake bench at each corner and from the -20 dBm crossing. At 10 kbps they come from `make packet-10k`, which sends the shipped pattern through the extracted receiver with det driven by the current step of a -45 dBm tone, and every mark is sent at its shortest (rise 0.72 to 0.81 us, fall 0.55 to 0.69 us after the mark's end). The bench sends the pattern at 16 sample phases and the three corners' delays, with 0 to 12 chip errors at tolerances 0 to 12 and one error more, with the clock 2% slow and 2% fast at eight phases and four delay sets, across resets in the middle of a pattern, across rate changes between 100, 50 and 10 kbps, and across changes of pattern and tolerance. At 64 chips it also sends 10 kbps packets at 64 phases of a sample, at rate 9 on 800 kHz and at rate 0 on 80 kHz, with the clock nominal and 2% off either way, at each corner's 10 kbps delays. Every clean packet must raise wake_irq within three chips of its end and be read without a chip error. It checks that wake_irq is never unknown once reset is asserted. In the clean-clone CI run of commit 8fbe843, pinned to two cores, every one of its 4,086 checks at 64 chips and 585 at 32 chips passed, and wake_irq rose at most 1.75 chips after a packet's end. The planted fault tests/faults/tolerance_off_by_one.patch fails it.
 
 | Random-stream check, 100,000 random chips | Found | Expected |
 |---|---|---|
@@ -235,24 +235,24 @@ Timing was checked in the testbench (benches/correlator_tb.sv, the correlator be
 
 The testbench fails a count that lies more than 4 sqrt(E) + 2 from its expectation E.
 
-The correlator does not yet read every packet near the sensitivity. On the chain model, 600 packets a power at typ and slow, it missed 1 to 14 packets at each power from -47 to -44 dBm (`make missed-wake`, doc/sweeps.md, Missed wakes through the correlator). With a preamble of 16 Manchester ones ahead of the pattern it missed none at slow and 2 or 3 at typ, all among the first packets after 5 ms at rest, whose marks arrive narrower than a chip. These are model figures, with their bounds in doc/sweeps.md.
+The correlator does not yet read every packet near the sensitivity. On the chain model, 600 packets a power after 5 ms at rest at typ and slow, it missed 0 to 7 packets at each power from -47 to -44 dBm (`make missed-wake`, doc/sweeps.md, Missed wakes through the correlator). With a preamble of 16 Manchester ones ahead of the pattern it missed none from -48 dBm up at typ and from -49 dBm up at slow. 600 packets without a miss still leave an upper bound of 6.1e-3 on the missed rate. These are model figures, with their bounds in doc/sweeps.md.
 
 ### Power and area
 
-The block is placed and routed by the OpenROAD flow in flow/ on the kit's standard cells (`make correlator-flow`, the correlator_flow bench). The figures below come from the flow bench in the clean-clone CI run of commit 9fba35a, on the routed netlist with parasitics extracted by the flow's RCX rules. Timing is judged at each corner with that corner's Liberty alone, with a 5% derate on cells and nets. Power is taken at the typical corner at 800 kHz, with the activity of a 2 ms gate-level simulation of an idle stream. The stream is a random telegraph of about 200,000 raw-bit toggles a second, with the routed netlist's typical delays.
+The block is placed and routed by the OpenROAD flow in flow/ on the kit's standard cells (`make correlator-flow`, the correlator_flow bench). The figures below come from the flow bench in the clean-clone CI run of commit 8fbe843, on the routed netlist with parasitics extracted by the flow's RCX rules. Timing is judged at each corner with that corner's Liberty alone, with a 5% derate on cells and nets. Power is taken at the typical corner at 800 kHz, with the activity of a 2 ms gate-level simulation of an idle stream. The stream is a random telegraph of about 200,000 raw-bit toggles a second, with the routed netlist's typical delays.
 
 | Figure | Value | Row |
 |---|---|---|
-| setup slack, slow / fast | 8.40 / 9.33 ns | at least 0 |
-| hold slack, slow / fast | 0.212 / 0.058 ns | at least 0 |
+| setup slack, slow / fast | 8.44 / 9.35 ns | at least 0 |
+| hold slack, slow / fast | 0.223 / 0.064 ns | at least 0 |
 | detailed-route DRC and KLayout DRC violations | 0 and 0 | 0 |
-| standard-cell area | 19,040 um2 | |
-| die area | 38,994 um2 | at most 42,000 um2 |
-| power at 800 kHz, idle stream | 1.43 uW | at most 1.5 uW |
+| standard-cell area | 19,543 um2 | |
+| die area | 39,744 um2 | at most 42,000 um2 |
+| power at 800 kHz, idle stream | 1.49 uW | at most 1.5 uW |
 
-Of the 1.43 uW, registers take 0.75 uW, logic 0.39 uW and the clock tree 0.29 uW. Leakage is 0.24 uW of these. With the front end's 9.9 uW, the receiver and correlator together draw about 11.3 uW at typ, within the 12 uW of the power row. The setup slack is set by the 10 ns bound on the asynchronous inputs, and clock-to-clock paths have about 970 ns of slack.
+Of the 1.49 uW, registers take 0.80 uW, logic 0.32 uW and the clock tree 0.37 uW. Leakage is 0.25 uW of these. The host clock's tree has four leaf buffers for its 15 sinks, where the block before the falling-edge sample had two for 14 (doc/design-notes.md, Chip timing at 10 kbps). With the front end's 9.9 uW, the receiver and correlator together draw about 11.3 uW at typ, within the 12 uW of the power row. The setup slack is set by the 10 ns bound on the asynchronous inputs, and clock-to-clock paths have about 970 ns of slack.
 
-Power is read from a copy of the kit's typical Liberty, made by flow/liberty_defaults.py. In the kit's file a register's clock pin has state-dependent internal power groups and a default group. Liberty uses the default only for states that no other group covers, but OpenSTA adds it to them, so a register with its data still reads 54 fJ a cycle instead of 22 fJ. The copy gives each default group the complement of its pin's conditions, and changes nothing else. The same register in the kit's transistor netlist takes 19.7 fJ a cycle in ngspice (flow/flop_energy.sp). The correlator_power_method row holds the copy's figure within 0.8 to 1.3 times that, and it reads 1.13. With the kit's file as it is, OpenSTA gives 1.98 uW for the block.
+Power is read from a copy of the kit's typical Liberty, made by flow/liberty_defaults.py. In the kit's file a register's clock pin has state-dependent internal power groups and a default group. Liberty uses the default only for states that no other group covers, but OpenSTA adds it to them, so a register with its data still reads 54 fJ a cycle instead of 22 fJ. The copy gives each default group the complement of its pin's conditions, and changes nothing else. The same register in the kit's transistor netlist takes 19.7 fJ a cycle in ngspice (flow/flop_energy.sp). The correlator_power_method row holds the copy's figure within 0.8 to 1.3 times that, and it reads 1.13. With the kit's file as it is, OpenSTA gives 2.09 uW for the block.
 
 The power at rest depends on how often random chips pass the transition test. In the idle stream the test holds the count on most chips. A raw bit with many more transitions at rest than this stream has would let the count run more often, and the block would draw more than the figure above. The count ran on every chip in the first flow run (commit 755f705), where its logic took about 1.3 uW. The same holds for a tolerance of 32 or more, which the test can never rule out.
 

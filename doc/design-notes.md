@@ -222,6 +222,10 @@ Attempt 2 is kept. The synchroniser also samples the raw bit on the falling cloc
 
 The first flow run of attempt 2 gave 1.550 uW against the 1.5 uW row. The falling-edge sample, its second stage and the half-sample flag replace the third-sample register, so the host clock has two more registers at 24 to 28 nW each. It also has a sixteenth clock sink, at which clock-tree synthesis grew the 800 kHz tree from two leaf buffers to four (0.203 against 0.143 uW). The register that delayed chip_valid by one clock for the interrupt was removed. wake_irq now reads the match as the next chip is taken in, one chip later. The flow then gave 1.480 uW, with 15 clock sinks and still four leaf buffers. A fourteenth sink would bring the tree back to two leaves, but no further register could be taken off the host clock.
 
+`make missed-wake` on this tracker missed fewer packets after rest with a preamble, but more without one, for example 10 of 600 against 2 at typ -46 dBm. Both trackers' RTL were run on the sweep's saved raw-bit edges, with every decided chip printed (a scratch copy of model/replay_tb.sv). The extra misses were slips of one chip near a packet's start, from two causes. A rise restarted the chip when either half sample saw it, so a noise pulse shorter than a sample restarted it twice as often as before. And near the sensitivity a mark's rise wanders by up to 2 us, so a rise that ends a double space often came on the half sample before the fourth sample, which dropped the chip in progress, where the old tracker saw the rise half a sample later and closed the chip. A rise now counts only when the later half sample of its tick is high, and a rise on the half sample after the third sample closes the chip in progress as a space. Replayed on the same edges, this tracker missed no more packets than the old one at any power from -56 to -44 dBm, with or without a preamble, and the flow gave 1.490 uW.
+
+Those runs chose the change, so the replay was repeated on twelve runs with other noise seeds (the sweep's seed plus 7,000, -49 to -44 dBm at typ and slow, 600 packets each, a scratch copy of the script). Without a preamble the new tracker missed 84 packets against 137 at typ and 30 against 52 at slow in all, but more at typ -46 dBm (14 against 5) and typ -44 dBm (2 against 1). The extra misses at -46 dBm are slips the other way, a late rise closing an extra chip. Each run keeps one clock phase for all its packets, so a run shows one side of the closing threshold. With the preamble neither tracker missed a packet in these runs.
+
 ## Correlator power
 
 The first flow run of the correlator (`bash flow/run.sh`, typical Liberty, 800 kHz, activity from a 2 ms idle stream of about 200,000 raw-bit toggles a second on the routed netlist with its typical delays) gives 3.67 uW against the 1.5 uW budget. This is attempt 1 of the correlator_power row, which stands in signoff/pending.
@@ -253,6 +257,6 @@ The flow bench in `signoff sim signoff/bilowa.toml correlator_flow --corner typ`
 
 ## Missed wakes after rest
 
-`make missed-wake` (doc/sweeps.md, Missed wakes through the correlator) finds no input power up to -44 dBm at which the model's missed-wake rate reaches 1e-3 at typ or slow. With 32 chips of preamble the misses from -49 dBm up are the first packets after 5 ms at rest. The raw bit shows the cause. After a long rest the chain gives marks of 4.7 to 5.2 us where it later gives 5.5 to 6 us. The chip tracker decides a chip that began on a rising edge on the AND of its third and fourth samples, and the fourth comes 3.75 to 5 us after the edge. At the clock phases that put it late, it reads every narrow mark of the packet as a space. The clock is locked to the chips, so the phase holds through a packet and one packet loses all such marks together.
+`make missed-wake` (doc/sweeps.md, Missed wakes through the correlator) found no input power up to -44 dBm at which the model's missed-wake rate reached 1e-3 at typ or slow with the first chip tracker. With 32 chips of preamble the misses from -49 dBm up were the first packets after 5 ms at rest. After a long rest the chain gives marks of 4.7 to 5.2 us where it later gives 5.5 to 6 us. That tracker decided a chip that began on a rising edge on the AND of its third and fourth samples, and the fourth came 3.75 to 5 us after the edge. At the clock phases that put it late, it read every narrow mark of the packet as a space. The clock is locked to the chips, so the phase holds through a packet and one packet lost all such marks together.
 
-No fix is in yet. A chip that began on a rising edge could be decided on its third sample alone, because only a mark starts with a rise. That saves the single marks, but the second chip of a double mark ends 9.7 to 10.2 us after the rise and is still read on the fourth sample. At strong signals the raw bit stays high 2.2 to 3.4 us into a space, so an earlier sample there reads a space as a mark. Four samples a chip leave no single sample right at both ends of the power range. A decision that learns each packet's mark width from its first single marks would serve both. It needs more registers on the 800 kHz clock, at about 20 nW each, against the 0.07 uW that the power row leaves. The case stands in signoff/pending as missed_wake_after_rest.
+The tracker that places the rise to half a sample (Chip timing at 10 kbps) decides 3.75 to 4.4 us after the edge. In the same sweeps it missed no packet with the preamble from -48 dBm up at typ and from -49 dBm up at slow. 600 packets a power cannot show a rate of 1e-3, so the case stays in signoff/pending as missed_wake_after_rest.

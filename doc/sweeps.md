@@ -60,66 +60,66 @@ The target first runs the model bench once at typ and at slow without mismatch (
 
 Every run uses noise seed 0, generated and referred to det as in the sweeps above. A wake packet is the 64 chips of the pattern at 100 kbps, sent once after 300 us of settling at rest and followed by 20 spaces. The rest run is 20 ms without carrier after the same settling. Note that the d_cosim output delay is 0.5 us, longer than the longest time step. With the 1 ns default, Icarus ran ahead of ngspice after a rejected step and the shim reported a time reversal. The driver takes the delay off every time it reports.
 
-The runs below were made on 2026-12-25 with `python3 -m bilowa_model.cosim` (one ngspice thread a run) on the working tree of the commit that places the rising edge to half a sample, on the nominal model runs that `make cosim` makes, from the circuit of commit 9fba35a. The figures come from the model, not from the make model-samples run of the tables above. wake_irq now rises one chip later than in the earlier runs of commits 755f705 and 9fba35a, because it reads the match as the next chip is taken in.
+The runs below were made on 2026-12-25 with `python3 -m bilowa_model.cosim` (one ngspice thread a run) on commit 8fbe843, whose chip tracker places each rising edge to half a sample, on the nominal model runs that `make cosim` makes. The circuit and the model are those of commit 9fba35a. The figures come from the model, not from the make model-samples run of the tables above. wake_irq rises one chip later than in the earlier runs of commits 755f705 and 9fba35a, because it reads the match as the next chip is taken in.
 
 | Corner | Run | wake_irq | Least distance to the pattern |
 |---|---|---|---|
-| typ | packet at -45 dBm | rose 8.1 us after the packet's end | 2 |
-| typ | packet at -40 dBm | rose 9.4 us after the packet's end | 1 |
-| typ | 20 ms at rest | stayed low | 20 |
-| slow | packet at -45 dBm | rose 8.1 us after the packet's end | 2 |
-| slow | packet at -40 dBm | rose 8.1 us after the packet's end | 1 |
-| slow | 20 ms at rest | stayed low | 20 |
+| typ | packet at -45 dBm | rose 8.1 us after the packet's end | 1 |
+| typ | packet at -40 dBm | rose 9.4 us after the packet's end | 0 |
+| typ | 20 ms at rest | stayed low | 19 |
+| slow | packet at -45 dBm | rose 8.1 us after the packet's end | 1 |
+| slow | packet at -40 dBm | rose 8.1 us after the packet's end | 0 |
+| slow | 20 ms at rest | stayed low | 21 |
 
-At rest the raw bit toggles on noise, so the chip timing at the packet's start can be set by a noise edge rather than by the first mark. In the typ run at -45 dBm a noise edge 1.6 us before the packet set the timing, and the raw bit stayed high until 11.8 us into the packet, through the space after the first mark, which is read as a mark. The next mark's raw bit rose 0.9 us before the mark and fell 3.2 us after its second chip, 14.1 us after the rise. That is later than the 13.75 us within which the chip after a double mark always reads as a space at the nominal clock, and at the clock phase of this run the space was read as a mark. The earlier tracker, which decided 3 to 4 samples after the rise, had a least distance of 1 in the same run. The tolerance of 6 absorbs these, but the packet spends two chips of it.
+At rest the raw bit toggles on noise, so the chip timing at the packet's start can be set by a noise edge rather than by the first mark. In the typ run at -45 dBm a noise edge 1.6 us before the packet set the timing, and the raw bit stayed high until 11.8 us into the packet, through the space after the first mark, which is read as a mark. The tolerance of 6 absorbs this. The earlier tracker gave a least distance of 1 in every packet run.
 
 | Corner | Chips decided at rest | Raw-bit crossings of vdd/2 | Toggles per second, hysteresis at 0.3 and 0.7 of vdd |
 |---|---|---|---|
-| typ | 3,742 | 5,357 (267,850 per second) | 204,750 |
-| slow | 3,768 | 4,787 (239,350 per second) | 184,350 |
+| typ | 4,032 | 5,357 (267,850 per second) | 204,750 |
+| slow | 4,051 | 4,787 (239,350 per second) | 184,350 |
 
-At rest the correlator decides about 188,000 chips a second, fewer than 200,000, because every rising edge of the raw bit restarts a chip. The adc_bridge counts every crossing of vdd/2, including the small ones that the hysteresis count ignores. Only one seed was run, and the Verilator path was not run.
+At rest the correlator decides about 202,000 chips a second, slightly more than 200,000. A rise restarts the chip, which shortens it, and a rise more than two samples into a chip closes that chip early. The earlier tracker decided about 189,000 a second. It restarted on noise pulses that its one sample alone caught, and it never closed a chip early. The adc_bridge counts every crossing of vdd/2, including the small ones that the hysteresis count ignores. Only one seed was run, and the Verilator path was not run.
 
 ## Missed wakes through the correlator
 
 `make missed-wake` sends packets through the chain model and decodes its raw wake bit with the correlator's own RTL. Each run is one transient of model/chain_bits.sp at one corner and power, with seeded noise referred to det as in the sweeps above. It starts with 5 ms at rest, then sends 600 packets, each the 64 chips of the shipped pattern followed by 20 spaces. The raw bit is cut into its crossings of vdd/2, and the testbench model/replay_tb.sv replays them into rtl/ under Icarus at 800 kHz with the shipped settings. It clears wake_irq 30 us after each rise. A packet is found when wake_irq rises 0 to 15 us after its last chip, and any other rise is a false wake. A bit-error count is taken from the same waves, with each Manchester bit decided on the sign of the difference between its two half-bit integrals. The half-bits are placed at one delay a run behind the sent chips, the step of 0.1 us that best matches the wave to the known chips (2.0 to 2.9 us). This uses the known pattern, as a preamble would, so it favours the bit-error count a little. Intervals are 95% Clopper-Pearson bounds.
 
-The runs were made on 2026-12-24 on commit 9fba35a, with model/replay_tb.sv and bilowa_model/missed_wake.py as commit cc2402b adds them, on the nominal model runs of `make cosim` at typ and slow. Before that commit, the script's Icarus call was moved into the one that `make cosim` uses and its summary line was reworded. A 3-packet run at typ -45 dBm was made after this change. The noise seed is 1000, plus 100 at slow, plus the power above -60 dBm. The clock starts at one of 16 phases, the seed modulo 16. The first sweep is `python3 -m bilowa_model.missed_wake` (709 s wall, 1,865 s of CPU on three cores). The second sweep, `python3 -m bilowa_model.missed_wake --preamble 32`, sends 16 Manchester ones (32 chips) ahead of every pattern (1,000 s wall, 2,634 s of CPU). Only the nominal runs were swept, not the worst of 30 samples. The figures come from the model.
+The runs in the table were made on 2026-12-25 on commit 8fbe843, whose chip tracker places each rising edge to half a sample, on the nominal model runs of `make cosim` at typ and slow. The circuit and the model are those of commit 9fba35a. The noise seed is 1000, plus 100 at slow, plus the power above -60 dBm. The clock starts at one of 16 phases, the seed modulo 16, and keeps it for all 600 packets of a run. The first sweep is `python3 -m bilowa_model.missed_wake --jobs 6` (577 s wall, 2,519 s of CPU on six cores). The second sweep, `python3 -m bilowa_model.missed_wake --jobs 6 --preamble 32`, sends 16 Manchester ones (32 chips) ahead of every pattern (824 s wall, 3,670 s of CPU). The columns headed Earlier tracker give the misses of the same sweeps on commit 9fba35a, whose tracker decided each chip on the AND of its third and fourth samples. The noise and the model runs are the same, so the bit-error counts, which do not depend on the RTL, came out the same in both. Only the nominal runs were swept, not the worst of 30 samples. The figures come from the model.
 
-| Corner | Power (dBm) | Missed, no preamble | 95% interval | Missed, 32-chip preamble | 95% interval | Bit errors, no preamble | Bit errors, preamble |
-|---|---|---|---|---|---|---|---|
-| typ | -56 | 597 of 600 | 0.99 to 1 | 597 of 600 | 0.99 to 1 | 314 | 274 |
-| typ | -55 | 537 of 600 | 0.87 to 0.92 | 559 of 600 | 0.91 to 0.95 | 166 | 77 |
-| typ | -54 | 426 of 600 | 0.67 to 0.75 | 380 of 600 | 0.59 to 0.67 | 109 | 25 |
-| typ | -53 | 325 of 600 | 0.5 to 0.58 | 164 of 600 | 0.24 to 0.31 | 69 | 4 |
-| typ | -52 | 246 of 600 | 0.37 to 0.45 | 80 of 600 | 0.11 to 0.16 | 71 | 1 |
-| typ | -51 | 213 of 600 | 0.32 to 0.39 | 38 of 600 | 0.045 to 0.086 | 84 | 0 |
-| typ | -50 | 168 of 600 | 0.24 to 0.32 | 15 of 600 | 0.014 to 0.041 | 76 | 0 |
-| typ | -49 | 62 of 600 | 0.08 to 0.13 | 2 of 600 | 0.0004 to 0.012 | 32 | 0 |
-| typ | -48 | 32 of 600 | 0.037 to 0.074 | 1 of 600 | 4.2e-5 to 0.0093 | 7 | 0 |
-| typ | -47 | 14 of 600 | 0.013 to 0.039 | 2 of 600 | 0.0004 to 0.012 | 10 | 0 |
-| typ | -46 | 2 of 600 | 0.0004 to 0.012 | 2 of 600 | 0.0004 to 0.012 | 13 | 0 |
-| typ | -45 | 6 of 600 | 0.0037 to 0.022 | 3 of 600 | 0.001 to 0.015 | 7 | 0 |
-| typ | -44 | 1 of 600 | 4.2e-5 to 0.0093 | 2 of 600 | 0.0004 to 0.012 | 8 | 0 |
-| slow | -56 | 558 of 600 | 0.91 to 0.95 | 576 of 600 | 0.94 to 0.97 | 229 | 135 |
-| slow | -55 | 457 of 600 | 0.73 to 0.8 | 441 of 600 | 0.7 to 0.77 | 138 | 31 |
-| slow | -54 | 357 of 600 | 0.55 to 0.63 | 222 of 600 | 0.33 to 0.41 | 116 | 12 |
-| slow | -53 | 298 of 600 | 0.46 to 0.54 | 136 of 600 | 0.19 to 0.26 | 87 | 6 |
-| slow | -52 | 223 of 600 | 0.33 to 0.41 | 62 of 600 | 0.08 to 0.13 | 100 | 4 |
-| slow | -51 | 112 of 600 | 0.16 to 0.22 | 17 of 600 | 0.017 to 0.045 | 42 | 0 |
-| slow | -50 | 59 of 600 | 0.076 to 0.13 | 3 of 600 | 0.001 to 0.015 | 17 | 0 |
-| slow | -49 | 22 of 600 | 0.023 to 0.055 | 2 of 600 | 0.0004 to 0.012 | 5 | 0 |
-| slow | -48 | 12 of 600 | 0.01 to 0.035 | 1 of 600 | 4.2e-5 to 0.0093 | 2 | 0 |
-| slow | -47 | 4 of 600 | 0.0018 to 0.017 | 0 of 600 | 0 to 0.0061 | 1 | 0 |
-| slow | -46 | 1 of 600 | 4.2e-5 to 0.0093 | 0 of 600 | 0 to 0.0061 | 2 | 0 |
-| slow | -45 | 2 of 600 | 0.0004 to 0.012 | 0 of 600 | 0 to 0.0061 | 5 | 0 |
-| slow | -44 | 1 of 600 | 4.2e-5 to 0.0093 | 0 of 600 | 0 to 0.0061 | 3 | 0 |
+| Corner | Power (dBm) | Missed, no preamble | 95% interval | Earlier tracker | Missed, 32-chip preamble | 95% interval | Earlier tracker | Bit errors, no preamble | Bit errors, preamble |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | -56 | 581 of 600 | 0.95 to 0.98 | 597 | 588 of 600 | 0.97 to 0.99 | 597 | 314 | 274 |
+| typ | -55 | 450 of 600 | 0.71 to 0.78 | 537 | 468 of 600 | 0.74 to 0.81 | 559 | 166 | 77 |
+| typ | -54 | 271 of 600 | 0.41 to 0.49 | 426 | 215 of 600 | 0.32 to 0.4 | 380 | 109 | 25 |
+| typ | -53 | 197 of 600 | 0.29 to 0.37 | 325 | 73 of 600 | 0.097 to 0.15 | 164 | 69 | 4 |
+| typ | -52 | 139 of 600 | 0.2 to 0.27 | 246 | 37 of 600 | 0.044 to 0.084 | 80 | 71 | 1 |
+| typ | -51 | 118 of 600 | 0.17 to 0.23 | 213 | 14 of 600 | 0.013 to 0.039 | 38 | 84 | 0 |
+| typ | -50 | 99 of 600 | 0.14 to 0.2 | 168 | 2 of 600 | 0.0004 to 0.012 | 15 | 76 | 0 |
+| typ | -49 | 23 of 600 | 0.024 to 0.057 | 62 | 1 of 600 | 4.2e-05 to 0.0093 | 2 | 32 | 0 |
+| typ | -48 | 15 of 600 | 0.014 to 0.041 | 32 | 0 of 600 | 0 to 0.0061 | 1 | 7 | 0 |
+| typ | -47 | 7 of 600 | 0.0047 to 0.024 | 14 | 0 of 600 | 0 to 0.0061 | 2 | 10 | 0 |
+| typ | -46 | 2 of 600 | 0.0004 to 0.012 | 2 | 0 of 600 | 0 to 0.0061 | 2 | 13 | 0 |
+| typ | -45 | 2 of 600 | 0.0004 to 0.012 | 6 | 0 of 600 | 0 to 0.0061 | 3 | 7 | 0 |
+| typ | -44 | 1 of 600 | 4.2e-05 to 0.0093 | 1 | 0 of 600 | 0 to 0.0061 | 2 | 8 | 0 |
+| slow | -56 | 483 of 600 | 0.77 to 0.84 | 558 | 501 of 600 | 0.8 to 0.86 | 576 | 229 | 135 |
+| slow | -55 | 302 of 600 | 0.46 to 0.54 | 457 | 251 of 600 | 0.38 to 0.46 | 441 | 138 | 31 |
+| slow | -54 | 195 of 600 | 0.29 to 0.36 | 357 | 84 of 600 | 0.11 to 0.17 | 222 | 116 | 12 |
+| slow | -53 | 161 of 600 | 0.23 to 0.31 | 298 | 47 of 600 | 0.058 to 0.1 | 136 | 87 | 6 |
+| slow | -52 | 110 of 600 | 0.15 to 0.22 | 223 | 21 of 600 | 0.022 to 0.053 | 62 | 100 | 4 |
+| slow | -51 | 49 of 600 | 0.061 to 0.11 | 112 | 4 of 600 | 0.0018 to 0.017 | 17 | 42 | 0 |
+| slow | -50 | 24 of 600 | 0.026 to 0.059 | 59 | 1 of 600 | 4.2e-05 to 0.0093 | 3 | 17 | 0 |
+| slow | -49 | 14 of 600 | 0.013 to 0.039 | 22 | 0 of 600 | 0 to 0.0061 | 2 | 5 | 0 |
+| slow | -48 | 4 of 600 | 0.0018 to 0.017 | 12 | 0 of 600 | 0 to 0.0061 | 1 | 2 | 0 |
+| slow | -47 | 1 of 600 | 4.2e-05 to 0.0093 | 4 | 0 of 600 | 0 to 0.0061 | 0 | 1 | 0 |
+| slow | -46 | 1 of 600 | 4.2e-05 to 0.0093 | 1 | 0 of 600 | 0 to 0.0061 | 0 | 2 | 0 |
+| slow | -45 | 2 of 600 | 0.0004 to 0.012 | 2 | 0 of 600 | 0 to 0.0061 | 0 | 5 | 0 |
+| slow | -44 | 0 of 600 | 0 to 0.0061 | 1 | 0 of 600 | 0 to 0.0061 | 0 | 3 | 0 |
 
-Neither sweep reaches a missed rate of 1e-3 at any power up to -44 dBm at typ or slow, and 600 packets could not show it, because no misses still leave an upper bound of 6.1e-3. About 3,700 packets a power without a miss would be needed. Three false wakes were seen, one at typ -55 dBm in the first sweep, and one at typ -54 dBm and one at slow -55 dBm in the second. Each came during the packet stream, not at rest.
+With the preamble no packet was missed from -48 dBm up at typ and from -49 dBm up at slow, where the earlier tracker missed 1 to 3 a power at typ up to -44 dBm. Without a preamble the misses fall to 1 or 2 a power from -46 to -44 dBm at typ and 0 to 2 at slow. No sweep shows a missed rate of 1e-3, because 600 packets without a miss still leave an upper bound of 6.1e-3. About 3,700 packets a power without a miss would be needed. One false wake was seen, at typ -54 dBm in the first sweep, during the packet stream and not at rest. The earlier tracker gave three, at typ -55 dBm in the first sweep, and at typ -54 dBm and slow -55 dBm in the second.
 
-Two causes were found by reading the raw bit around the missed packets.
+The same misses were replayed on a second set of noise seeds (the seed above plus 7,000, -49 to -44 dBm at typ and slow, a scratch copy of the script, not in the project), because the first set was used to choose the tracker's rules (doc/design-notes.md, Chip timing at 10 kbps). Without a preamble the present tracker missed 84 packets in all at typ and 30 at slow, against 137 and 52 for the earlier one, but more at typ -46 dBm (14 against 5) and typ -44 dBm (2 against 1). With the preamble neither missed a packet.
+
+Two causes were found by reading the raw bit around the packets that the earlier tracker missed.
 
 - Without a preamble, the first 50 to 100 us of a packet hold the raw bit high for 12 to 17 us at a stretch, where the chips allow at most 10 us. The marks smear over the spaces that follow them. Only the raw bit was saved, so the stage that causes it is not yet known. The four packets that were read, missed at -45 and -44 dBm in the earlier run with 0.3 ms at rest, all show it, and with the preamble the bit-error count is zero from -51 dBm up at typ and slow.
-- With the preamble, every packet missed from -49 dBm up is one of the first four after the 5 ms at rest, except one at typ -49 dBm. In the five of them that were read, the single marks last 4.7 to 5.2 us and the double marks 9.7 to 10.2 us, where later packets give 5.5 to 6 us and 10.6 to 11 us. The chip tracker restarts a chip on each rising edge and decides it on the AND of its third and fourth samples, and the fourth sample comes 3.75 to 5 us after the rise. At some clock phases it then falls after a narrow mark has ended, and every such mark of the packet is read as a space. The first packets after a long rest are what a node sees, so this is the failure that matters. An earlier run with 0.3 ms at rest lost the second packet in the same way at typ from -46 to -44 dBm.
-
-The tracker cannot be mended by deciding marks one sample earlier. The second chip of a double mark must then be told from a space that the raw bit holds 2.2 to 3.4 us into, at strong signals, and with four samples a chip one fixed sample cannot do both (doc/design-notes.md, Missed wakes after rest). The case stands in signoff/pending as missed_wake_after_rest.
+- With the preamble, every packet missed from -49 dBm up was one of the first four after the 5 ms at rest, except one at typ -49 dBm. In the five of them that were read, the single marks last 4.7 to 5.2 us and the double marks 9.7 to 10.2 us, where later packets give 5.5 to 6 us and 10.6 to 11 us. That tracker decided a chip on the AND of its third and fourth samples, and the fourth sample came 3.75 to 5 us after the rise. At some clock phases it then fell after a narrow mark had ended, and every such mark of the packet was read as a space. The first packets after a long rest are what a node sees, so this is the failure that matters. An earlier run with 0.3 ms at rest lost the second packet in the same way at typ from -46 to -44 dBm. The present tracker decides 3.75 to 4.4 us after the rise, with the clock nominal, and its remaining misses with the preamble lie at -49 dBm and below. No missed rate of 1e-3 is shown yet, so the case stands in signoff/pending as missed_wake_after_rest.
