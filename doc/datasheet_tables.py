@@ -25,6 +25,10 @@ SOURCE = {
     "model_gain": "model against extracted core",
     "model_chain_gain": "model from extracted blocks",
 }
+BENCH_SOURCE = {
+    "correlator": "correlator RTL in Icarus",
+    "correlator_flow": "routed correlator, OpenROAD flow",
+}
 
 # Area estimate of the undrawn cells
 # The allowance covers a device's contacts, diffusion ends and gate contact. The factor lies
@@ -87,11 +91,14 @@ def row_lines(values, run):
     lines = [f"Figures from {run}. Every bench simulates the extracted layout of the drawn cells, and the "
              "match, the slicer and the bias tree from their schematics, because they are not drawn. "
              "A corner's figure is the worst of the values listed under Taken over. A blank cell is a corner "
-             "at which the row is not judged.", "",
+             "at which the row is not judged. The correlator's rows run once and stand in the typ column.", "",
              "| Row | Figure | Limit | typ | slow | fast | Taken over | Source | Status |",
              "|---|---|---|---|---|---|---|---|---|"]
     for row in spec_rows():
-        limit = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
+        if "min" in row and "max" in row:
+            limit = f"{row['min']:g} to {row['max']:g}"
+        else:
+            limit = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
         unit = row.get("unit", "")
         judged = row.get("corners", list(CORNERS))
         found = table.get(row["name"], {})
@@ -119,7 +126,8 @@ def row_lines(values, run):
         if row.get("stretch"):
             status += ", stretch"
         title = f"{row['name']} ({unit})" if unit else row["name"]
-        origin = SOURCE.get(row["name"], "extracted core") if found else ""
+        bench = row["figure"].split(".")[0]
+        origin = SOURCE.get(row["name"], BENCH_SOURCE.get(bench, "extracted core")) if found else ""
         lines.append(f"| {title} | {row['figure']} | {limit} | " + " | ".join(cells)
                      + f" | {taken} | {origin} | {status} |")
     print(f"tables: {len(lines) - 4} rows")

@@ -67,8 +67,9 @@ module chip_tracker (
   // The instant lies 3 to 3.5 samples into the chip, where a mark's raw bit of a little less than
   // a chip is still high, and where a space reads low once the raw bit falls within three
   // samples of the end of the mark before it. A rising edge on the same tick belongs to the
-  // next chip. A rise more than two samples into a chip closes that chip as a space before it
-  // restarts, because near the sensitivity a mark's rise wanders by more than a sample.
+  // next chip. A rise seen only on the later half sample of the third sample's tick, 1.5 to 2.5
+  // samples into the chip, closes that chip as a space before it restarts, because near the
+  // sensitivity a mark's rise wanders by more than a sample.
   assign chip_valid = tick & (phase == 2'd3 || (phase == 2'd2 && rise && !first));
   assign chip       = (late ? second : first) & ~rise;
 

@@ -71,7 +71,7 @@ The rows below are those of signoff/bilowa.limits.toml and signoff/bilowa.toml, 
 
 <!-- rows: written by doc/datasheet_tables.py -->
 
-Figures from the clean-clone CI run of commit c79b623 on 2026-12-24, pinned to two cores. Every bench simulates the extracted layout of the drawn cells, and the match, the slicer and the bias tree from their schematics, because they are not drawn. A corner's figure is the worst of the values listed under Taken over. A blank cell is a corner at which the row is not judged.
+Figures from the clean-clone CI run of commit 8fbe843 on 2026-12-25, pinned to two cores. Every bench simulates the extracted layout of the drawn cells, and the match, the slicer and the bias tree from their schematics, because they are not drawn. A corner's figure is the worst of the values listed under Taken over. A blank cell is a corner at which the row is not judged. The correlator's rows run once and stand in the typ column.
 
 | Row | Figure | Limit | typ | slow | fast | Taken over | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -90,11 +90,25 @@ Figures from the clean-clone CI run of commit c79b623 on 2026-12-24, pinned to t
 | servo_stability (deg) | loop.pm_deg | at least 45 | 89.6 | 89.67 | 89.55 | 3 loops | extracted leaf cells | met |
 | startup (ms) | startup.settle_ms | at most 50 | 7.91 | 12.05 | 4.663 | one run | extracted core | met |
 | model_gain (dB) | model.gain_error_db | at most 1.5 | 0.166 | 0.3245 | 0.1913 | one run | model against extracted core | met |
+| correlator_failures | correlator.failures | at most 0 | 0 |  |  | one run | correlator RTL in Icarus | met |
+| correlator_setup_slow (ns) | correlator_flow.setup_slack_slow_ns | at least 0 | 8.435 |  |  | one run | routed correlator, OpenROAD flow | met |
+| correlator_hold_slow (ns) | correlator_flow.hold_slack_slow_ns | at least 0 | 0.223 |  |  | one run | routed correlator, OpenROAD flow | met |
+| correlator_setup_fast (ns) | correlator_flow.setup_slack_fast_ns | at least 0 | 9.347 |  |  | one run | routed correlator, OpenROAD flow | met |
+| correlator_hold_fast (ns) | correlator_flow.hold_slack_fast_ns | at least 0 | 0.064 |  |  | one run | routed correlator, OpenROAD flow | met |
+| correlator_route_drc | correlator_flow.route_drc_violations | at most 0 | 0 |  |  | one run | routed correlator, OpenROAD flow | met |
 | gain_mismatch (dB) | ac.gain_db | at least 66 |  | 69.39 | 67.4 | 30 mismatch samples at 0 and 70 C | extracted core | met |
 | band_low_mismatch (kHz) | ac.f_low_khz | at most 3 |  | 1.316 | 2.195 | 30 mismatch samples at 0 and 70 C | extracted core | met |
 | model_chain_gain (dB) | model.gain_db | at least 66 | 73.15 | 74.79 | 69.42 | one run | model from extracted blocks | met |
 | supply_rejection (dB) | psr.psr_db | at least 30 | 38.29 | 36.67 | 39.78 | one run | extracted core | met |
 | power_front_end (uW) | power.power_uw | at most 10.5 | 9.858 |  |  | one run | extracted core | met |
+| correlator_gating_hold_slow (ns) | correlator_flow.gating_hold_slack_slow_ns | at least 0 | 0.227 |  |  | one run | routed correlator, OpenROAD flow | met |
+| correlator_gating_hold_fast (ns) | correlator_flow.gating_hold_slack_fast_ns | at least 0 | 0.064 |  |  | one run | routed correlator, OpenROAD flow | met |
+| correlator_electrical_slow | correlator_flow.electrical_violations_slow | at most 0 | 0 |  |  | one run | routed correlator, OpenROAD flow | met |
+| correlator_electrical_fast | correlator_flow.electrical_violations_fast | at most 0 | 0 |  |  | one run | routed correlator, OpenROAD flow | met |
+| correlator_klayout_drc | correlator_flow.klayout_drc_violations | at most 0 | 0 |  |  | one run | routed correlator, OpenROAD flow | met |
+| correlator_power (uW) | correlator_flow.power_total_uw | at most 1.5 | 1.49 |  |  | one run | routed correlator, OpenROAD flow | met |
+| correlator_power_method | correlator_flow.power_method_ratio | 0.8 to 1.3 | 1.132 |  |  | one run | routed correlator, OpenROAD flow | met |
+| correlator_area (um2) | correlator_flow.die_area_um2 | at most 42000 | 3.974e+04 |  |  | one run | routed correlator, OpenROAD flow | met |
 
 <!-- end of rows -->
 
@@ -106,7 +120,7 @@ The start-up figures are for a host current that flows before the supply ramps. 
 
 <!-- power: written by doc/datasheet_tables.py -->
 
-Idle supply power in uW from `signoff sim datasheet/datasheet.toml power_blocks` on commit c79b623. This deck places the drawn leaf cells (extracted) with the slicer and the bias tree from their schematics, each on its own supply ammeter, and not the drawn core. The share is at typ.
+Idle supply power in uW from `signoff sim datasheet/datasheet.toml power_blocks` on commit cf533bb. This deck places the drawn leaf cells (extracted) with the slicer and the bias tree from their schematics, each on its own supply ammeter, and not the drawn core. The share is at typ.
 
 | Block | Cell | typ | slow | fast | Share |
 |---|---|---|---|---|---|
@@ -122,7 +136,7 @@ Idle supply power in uW from `signoff sim datasheet/datasheet.toml power_blocks`
 | Sum of the blocks | | 9.858 | 8.087 | 11.998 | 100% |
 | Supply source | | 9.858 | 8.087 | 11.998 | |
 
-The power bench on the drawn core gives 9.858 uW at typ in the clean-clone CI run of commit c79b623 on 2026-12-24, pinned to two cores, and the sum of the blocks differs from it by +0.00%.
+The power bench on the drawn core gives 9.858 uW at typ in the clean-clone CI run of commit 8fbe843 on 2026-12-25, pinned to two cores, and the sum of the blocks differs from it by +0.00%.
 
 <!-- end of power -->
 
@@ -198,7 +212,7 @@ After the mark, sl does not stop at its rest level. It climbs past vth and ends 
 
 ## Wake-pattern correlator
 
-The correlator (rtl/wake_correlator.sv) turns the raw wake bit into a wake interrupt. A two-flop synchroniser brings the bit onto your clock, and a second one takes it on the falling clock edge. The chip tracker samples the bit four times a chip, with a half sample between each two samples, so it places every rising edge within half a sample and restarts the chip there. A rise counts only when the later half sample of its tick is high, so a noise pulse seen by one half sample alone does not restart the chip. It decides each chip on the half sample three samples after the one that saw the rise, 3 to 3.5 samples into the chip. A rise that comes more than two samples into a chip closes that chip as a space before the next one starts. Rising edges set the timing because the slicer gives them within 0.25 us of a mark's start at 100 kbps and within 0.81 us at 10 kbps, while the bit falls up to 3.4 us after a mark ends at -20 dBm, so a space reads low only late in its chip. With the clock within 2%, a mark is read as a mark while the raw bit stays high for 3.57 samples after its rise (4.46 us at 100 kbps), the second chip of a double mark for 7.65 samples, and a space after a single mark is read as a space when the bit falls within 6.86 samples of the rise (3.74 us after the mark's end at 100 kbps). Each decided chip goes into a 64-chip window, kept as two 32-chip banks that take the chips in turn, each on its own gated clock. When a chip leaves the window within `tolerance` chips of `pattern`, wake_irq is asserted as the next chip is taken in, one chip later. A running count of the window's transitions rules a match out when it differs from the pattern's by more than twice the tolerance, because one chip error moves it by two at most. The distance count then stands still, which is what keeps the block within its power at rest. The first mark of a packet restarts the chip timing, so the tracker needs no preamble to find the chips.
+The correlator (rtl/wake_correlator.sv) turns the raw wake bit into a wake interrupt. A two-flop synchroniser brings the bit onto your clock, and a second one takes it on the falling clock edge. The chip tracker samples the bit four times a chip, with a half sample between each two samples, so it places every rising edge within half a sample and restarts the chip there. A rise counts only when the later half sample of its tick is high, so a noise pulse seen by one half sample alone does not restart the chip. It decides each chip on the half sample three samples after the one that saw the rise, 3 to 3.5 samples into the chip. A rise seen only on the half sample after a chip's third sample, 1.5 to 2.5 samples into the chip, closes that chip as a space before the next one starts. Rising edges set the timing because the slicer gives them within 0.25 us of a mark's start at 100 kbps and within 0.81 us at 10 kbps, while the bit falls up to 3.4 us after a mark ends at -20 dBm, so a space reads low only late in its chip. With the clock within 2%, a mark is read as a mark while the raw bit stays high for 3.57 samples after its rise (4.46 us at 100 kbps), the second chip of a double mark for 7.65 samples, and a space after a single mark is read as a space when the bit falls within 6.86 samples of the rise (3.74 us after the mark's end at 100 kbps). Each decided chip goes into a 64-chip window, kept as two 32-chip banks that take the chips in turn, each on its own gated clock. When a chip leaves the window within `tolerance` chips of `pattern`, wake_irq is asserted as the next chip is taken in, one chip later. A running count of the window's transitions rules a match out when it differs from the pattern's by more than twice the tolerance, because one chip error moves it by two at most. The distance count then stands still, which is what keeps the block within its power at rest. The first mark of a packet restarts the chip timing, so the tracker needs no preamble to find the chips.
 
 | Port | Direction | Width | Description |
 |---|---|---|---|
@@ -296,7 +310,7 @@ The plot is drawn by doc/plot_gain.py (`make plots`) from the ac bench at each c
 
 <!-- area: written by doc/datasheet_tables.py -->
 
-Drawn areas from the cell configurations' reports in the clean-clone CI run of commit c79b623 on 2026-12-24, pinned to two cores. The device estimate counts MIM caps and rhigh at w times l and every MOS at w times l plus 10 um2, with 10 um2 on each resistor as well.
+Drawn areas from the cell configurations' reports in the clean-clone CI run of commit 8fbe843 on 2026-12-25, pinned to two cores. The device estimate counts MIM caps and rhigh at w times l and every MOS at w times l plus 10 um2, with 10 um2 on each resistor as well.
 
 | Cell | Drawn (um2) | In the core | Device estimate (um2) | Drawn over estimate |
 |---|---|---|---|---|

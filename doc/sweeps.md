@@ -78,7 +78,7 @@ At rest the raw bit toggles on noise, so the chip timing at the packet's start c
 | typ | 4,032 | 5,357 (267,850 per second) | 204,750 |
 | slow | 4,051 | 4,787 (239,350 per second) | 184,350 |
 
-At rest the correlator decides about 202,000 chips a second, slightly more than 200,000. A rise restarts the chip, which shortens it, and a rise more than two samples into a chip closes that chip early. The earlier tracker decided about 189,000 a second. It restarted on noise pulses that its one sample alone caught, and it never closed a chip early. The adc_bridge counts every crossing of vdd/2, including the small ones that the hysteresis count ignores. Only one seed was run, and the Verilator path was not run.
+At rest the correlator decides about 202,000 chips a second, slightly more than 200,000. A rise restarts the chip, which shortens it, and a rise about two samples into a chip closes that chip early. The earlier tracker decided about 189,000 a second. It restarted on noise pulses that its one sample alone caught, and it never closed a chip early. The adc_bridge counts every crossing of vdd/2, including the small ones that the hysteresis count ignores. Only one seed was run, and the Verilator path was not run.
 
 ## Missed wakes through the correlator
 
